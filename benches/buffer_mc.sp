@@ -1,0 +1,39 @@
+veltankclock buffer_mc: buffer duty cycle from a tank-like drive
+
+* supply through its source impedance
+vsup vsrc 0 dc {vdd}
+rsup vsrc vsrc_r 0.5
+lsup vsrc_r vdd 0.5n
+
+* reference current sink
+iib ibias 0 dc 50u
+rib ibias 0 1meg
+cib ibias 0 100f
+
+* enable
+ven en_drive 0 dc {vdd}
+ren en_drive en 200
+
+* tank-like drive, 0.35 V differential peak at 1.8 GHz about 0.45 V
+vinp inp_drive 0 dc 0.45 sin(0.45 0.175 1.8g)
+vinn inn_drive 0 dc 0.45 sin(0.45 -0.175 1.8g)
+rinp inp_drive inp 100
+rinn inn_drive inn 100
+
+xbias vdd 0 ibias en pbias nbias vb vtc_bias
+xdut vdd 0 inp inn nbias en clk vtc_buf
+
+* wire estimate and clock load
+cwire_nbias nbias 0 5f
+cclk clk 0 50f
+
+* The operating point charges the coupling capacitors to the drive's common
+* mode, so the input network has settled long before the last 10 ns.
+.control
+set filetype=binary
+save v(clk) v(vdd)
+tran 2p 34n 0 2p
+let clk = v(clk)
+let vdd = v(vdd)
+write buffer_mc.raw clk vdd
+.endc

@@ -1,0 +1,30 @@
+* whole-circuit fixture: supply, bias sink, logic drivers and clock load around vtc_top
+
+.param vsupply={vdd} ripple=0 ripple_delay=0
+.param en_start=1 en_time=1n en_rise=50p
+.param c0=0 c1=0 c2=0
+
+* supply through its source impedance
+vsup vsrc 0 dc {vsupply} ac 1 sin({vsupply} {ripple} 100meg {ripple_delay})
+rsup vsrc vsrc_r 0.5
+lsup vsrc_r vdd 0.5n
+
+* reference current sink
+iib ibias 0 dc 50u
+rib ibias 0 1meg
+cib ibias 0 100f
+
+* logic inputs
+ven en_drive 0 pwl(0 {vsupply*en_start} {en_time} {vsupply*en_start} {en_time+en_rise} {vsupply})
+ren en_drive en 200
+vd0 d0_drive 0 dc {vsupply*c0}
+rd0 d0_drive d0 200
+vd1 d1_drive 0 dc {vsupply*c1}
+rd1 d1_drive d1 200
+vd2 d2_drive 0 dc {vsupply*c2}
+rd2 d2_drive d2 200
+
+* clock load
+cclk clk 0 50f
+
+xdut vdd 0 ibias en d0 d1 d2 clk vtc_top

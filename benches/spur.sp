@@ -1,0 +1,41 @@
+veltankclock spur: phase modulation from 10 mV of 100 MHz ripple on the supply pin
+
+.include ../netlist/vtc_top.sp
+.include fixture.sp
+
+* differential seed of 10 mV about the tank's common mode
+.param ic_cm=0.45
+.ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
+
+.control
+set filetype=binary
+save v(xdut.outp) v(xdut.outn) v(vdd)
+
+foreach code 0 1
+  alterparam c0 = $code
+  alterparam c1 = $code
+  alterparam c2 = $code
+  alterparam ripple = 0
+  alterparam ic_cm = 0.45
+  reset
+
+  * The source amplitude is set from the small-signal gain from source to pin
+  * at 100 MHz, so the pin sees 10 mV. The post script checks it from the fit.
+  op
+  let cm = v(xdut.outp)
+  alterparam ic_cm = $&cm
+  ac lin 1 100meg 100meg
+  let amplitude = 0.01/mag(v(vdd))
+  echo source ripple for code $code: $&amplitude V
+  alterparam ripple = $&amplitude
+  alterparam ripple_delay = 55n
+  reset
+
+  tran 2p 90n 0 2p
+  let outp = v(xdut.outp)
+  let outn = v(xdut.outn)
+  let vdd = v(vdd)
+  write spur_c{$code}{$code}{$code}.raw outp outn vdd
+  destroy all
+end
+.endc

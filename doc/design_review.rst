@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+They worked concrete cases through it by hand from the SG13G2 process
+specification and the kit's model cards, and each finding below comes with the
+case that fails. The table keeps the finding, the fix that the plan now carries
+and the test or run in this project that covers it. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At slow, -20 C and 1.08 V the static V_GS + V_SG of the quad at
+       1.25 mA per side is 1.27 to 1.31 V, above the supply, so MT sits in
+       triode before the oscillation starts. Long channels would fix the stack
+       but cost more than 1.75 pF of quad capacitance.
+     - serious
+     - Short channels keep the quad under 0.7 pF. Start-up relies on a loop
+       gain of at least 1.5 at the static point, and MT must recover at least
+       150 mV of V_SD once the quad runs. The fallback is a forward-biased
+       PMOS well.
+     - startup row at slow, the project's tail_headroom row
+       (band.tail_vsd_mv at slow), the swing row at slow at -20 and 110 C
+   * - 2
+     - The lossless formula f = 1/(2 pi sqrt(LC)) ignores the coil's 2.26 ohm,
+       which lowers f by 0.43 to 0.59 %. With a MIM share above 91 % code 000
+       at slow fell below 1850 MHz.
+     - serious
+     - Budgets use the lossy-coil formula, code 000 sits at 3.30 pF with
+       0.177 pF units, and the MIM share stays within 70 to 90 %.
+     - band_top, band_bottom and band_step at every corner
+   * - 3
+     - Enabling by pulling the tail gate to vdd makes the filter recharge
+       through the 50 uA sink, about 230 ns at typical and up to 339 ns at
+       slow before the envelope even grows.
+     - serious
+     - en drives an NMOS foot switch at the quad's sources, so pbias and the
+       filtered gate stay biased while disabled. The filter corner is set by
+       noise and by the 2 us bias settling at power-up.
+     - startup row at every corner
+   * - 4
+     - A whole-circuit run from the symmetric operating point has no seed, so
+       the measurement window sits on a growing envelope and start-up time
+       carries an arbitrary 13 to 40 ns.
+     - serious
+     - Band, pushing and spur start from a 10 mV differential .ic, startup
+       injects a kT/C-sized charge at the enable edge, and tools/wave.tcl
+       refuses a window that has not settled.
+     - the growing-envelope test in tests/, every bench at every corner
+   * - 5
+     - Pushing needs about 1.5 MHz resolved between separate runs, but the
+       trapezoidal period error is 43 ppm at 2 ps and 270 ppm at 5 ps, and an
+       adaptive step changes it from run to run. A step that follows the
+       ripple alone can read about -48 dBc of spur.
+     - serious
+     - A 2 ps maximum step, the same in every run of band, pushing and spur,
+       and windows of at least 50 cycles.
+     - the pushing run at typical with 2 ps and 1 ps in doc/design_notes.rst
+   * - 6
+     - With the fixture's 0.5 ohm and 0.5 nH and no decoupling, 3 to 4 pF of
+       gate load resonates near 3.6 to 4.1 GHz with a Q above 20, close to
+       2f0, and the edge currents raise tens of mV at the pin.
+     - serious
+     - vtc_decap, at least 200 pF of MOS capacitance with series resistance,
+       keeps the pin under 1 ohm from 100 MHz to 4 GHz.
+     - band.vdd_ripple_mv at every corner, the spur row, the decap_z bench
+   * - 7
+     - Scaling the spur ripple to a peak of 10 mV at the pin also counts the
+       circuit's own ripple at the carrier, which can set the 100 MHz part to
+       5 mV and read the spur 6 dB low.
+     - serious
+     - The ripple is the 100 MHz amplitude from the same least-squares fit on
+       v(vdd), the spur is scaled to 10 mV, and the fit fails outside 9.5 to
+       10.5 mV.
+     - the spur tests in tests/ (known spur with a carrier ripple on the
+       supply trace, ripple out of range, truncated raw file)
+   * - 8
+     - One inverter per bank unit made d = 1 turn a unit off, so the
+       frequency rose with the code. Driving the bias instead would refer it
+       to vdd.
+     - serious
+     - Two inverters per switch gate, so d = 1 turns a unit on. An on unit
+       pulls its switch nodes to vss and an off unit takes the ground-referred
+       vb through rppd resistors.
+     - band_step (min 0) at every corner
+   * - 9
+     - The CPU budgets disagreed (a 700 ns start-up could not take 3 min) and
+       the planted faults, which rerun a row at every corner, were not
+       counted. The total came to 137 to 165 CPU minutes before layout checks.
+     - serious
+     - Startup ends at 420 ns within 5 min, every run is listed, and faults
+       aim at the short benches.
+     - the CI time in the README, with the run that made it
+   * - 10
+     - The loop gain left out the quad's output conductance and the buffer's
+       bias resistors, so a nominal 2.5 is only 2.0 to 2.2.
+     - minor
+     - R_p includes them and the gain budget of 2.5 holds after them.
+     - startup row at slow
+
+The reviewers also found these sound: power at typical near 4.7 mW against
+7.2 mW, the spur arithmetic (63 MHz/V of dynamic pushing gives -50 dBc), the
+current-limited swing of about 0.5 V, the filter time constant across corners,
+11 dB of room for the phase-noise stretch below the tank limit, the quad's
+junctions staying reverse biased, the absence of any self-bias loop that could
+latch, and monotonic codes from identical units.

@@ -1,0 +1,288 @@
+# Crossings, cycles and the figures made from them
+
+# Known answers
+
+test "measure: frequency of a 1.8 GHz sine within 0.01 ppm" {
+    set t [cases::grid 2e-12 30e-9]
+    set x [cases::sine $t 1.8e9 0.4 0.3]
+    set frequency [wave::frequency $t $x]
+    near [expr {($frequency / 1.8e9 - 1.0) * 1e6}] 0.0 0.01 "error in ppm"
+}
+
+test "measure: frequency of an offset sine at its own level" {
+    set t [cases::grid 2e-12 20e-9]
+    set x [cases::sine $t 1.75e9 0.3 1.1 0.6]
+    near [wave::frequency $t $x -level 0.6] 1.75e9 20.0 frequency
+    near [wave::frequency $t $x -level 0.6 -from 5e-9 -to 15e-9] 1.75e9 20.0 "frequency from 5 to 15 ns"
+}
+
+test "measure: crossings of a sine are counted and placed" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::sine $t 1.8e9 0.4 0.3]
+    set rising [wave::crossings $t $x]
+    set falling [wave::crossings $t $x -edge falling]
+    set both [wave::crossings $t $x -edge both]
+    same [llength $rising] 18 "rising crossings"
+    same [llength $falling] 18 "falling crossings"
+    same [llength $both] 36 "crossings of both edges"
+    set period [expr {1.0 / 1.8e9}]
+    set first [expr {(1.0 - 0.3 / (2.0 * acos(-1.0))) * $period}]
+    near [lindex $rising 0] $first 1e-15 "first rising crossing"
+    near [lindex $falling 0] [expr {$first - 0.5 * $period}] 1e-15 "first falling crossing"
+    near [lindex $both 0] [lindex $falling 0] 0.0 "first of both edges"
+}
+
+test "measure: crossings only inside the window" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::sine $t 1e9 0.4 0.3]
+    same [llength [wave::crossings $t $x -from 2.5e-9 -to 6.5e-9]] 4 "rising crossings from 2.5 to 6.5 ns"
+}
+
+test "measure: a sample exactly at the level counts as high" {
+    set t {0.0 1.0 2.0 3.0 4.0}
+    set x {-1.0 0.0 1.0 0.0 -1.0}
+    same [wave::crossings $t $x -edge rising] 1.0 rising
+    same [wave::crossings $t $x -edge falling] 3.0 falling
+}
+
+test "measure: an unknown edge or option fails" {
+    set t {0.0 1.0 2.0}
+    set x {-1.0 1.0 -1.0}
+    fails {wave::crossings $t $x -edge up} "edge must be*"
+    fails {wave::crossings $t $x -lvl 0.5} "unknown option -lvl*"
+    fails {wave::crossings $t $x -level} "options come in pairs*"
+}
+
+test "measure: duty of a 30 % pulse train" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::pulses $t 1.8e9 30.0]
+    set duty [wave::duty $t $x -level 0.6]
+    near [dict get $duty duty] 30.0 1e-6 duty
+    near [dict get $duty worst] 30.0 1e-6 worst
+    foreach cycle [dict get $duty cycles] {
+        near $cycle 30.0 1e-6 "cycle duty"
+    }
+}
+
+test "measure: duty of a 70 % pulse train" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::pulses $t 1.8e9 70.0]
+    set duty [wave::duty $t $x -level 0.6]
+    near [dict get $duty duty] 70.0 1e-6 duty
+    near [dict get $duty worst] 70.0 1e-6 worst
+}
+
+test "measure: duty of a sine is 50 % at its mean" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::sine $t 1.8e9 0.6 0.3 0.6]
+    near [dict get [wave::duty $t $x -level 0.6] duty] 50.0 1e-4 duty
+    near [dict get [wave::duty $t $x -level 0.9] duty] [expr {100.0 / 3.0}] 1e-3 "duty at 0.9 V"
+}
+
+test "measure: too few cycles fail" {
+    set t [cases::grid 2e-12 1.2e-9]
+    set x [cases::sine $t 1.8e9 0.4 0.3]
+    fails {wave::duty $t $x -minimum 3} "1 whole cycles*at least 3 needed"
+    fails {wave::frequency $t $x} "2 rising crossings, at least 3 needed*"
+    fails {wave::cycles $t [cases::constant $t 1.0]} "0 whole cycles*"
+}
+
+test "measure: swing of a 0 to 1.2 V square wave" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::pulses $t 1.8e9 50.0 0.0 1.2]
+    set swing [wave::swing $t $x -level 0.6]
+    near [dict get $swing smallest] 1.2 1e-12 smallest
+    same [llength [dict get $swing cycles]] 17 cycles
+}
+
+test "measure: swing and envelope of a sine" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::sine $t 1.8e9 0.35 0.3]
+    near [dict get [wave::swing $t $x] smallest] 0.70 1e-4 swing
+    set envelope [wave::envelope $t $x]
+    foreach time [dict get $envelope times] amplitude [dict get $envelope amplitudes] {
+        near $amplitude 0.35 5e-5 "envelope at $time"
+    }
+    set period [expr {1.0 / 1.8e9}]
+    set first [expr {(1.0 - 0.3 / (2.0 * acos(-1.0))) * $period}]
+    near [lindex [dict get $envelope times] 0] [expr {$first + 0.5 * $period}] 1e-15 "first envelope time"
+}
+
+test "measure: envelope follows a known amplitude step" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [lmap time $t value [cases::sine $t 1.8e9 1.0 0.3] {
+        expr {($time < 5e-9 ? 0.2 : 0.4) * $value}
+    }]
+    set envelope [wave::envelope $t $x]
+    set amplitudes [dict get $envelope amplitudes]
+    near [lindex $amplitudes 0] 0.2 1e-4 "first amplitude"
+    near [lindex $amplitudes end] 0.4 1e-4 "last amplitude"
+}
+
+test "measure: mean and range of a sine" {
+    set t [cases::grid 2e-12 10e-9]
+    set x [cases::sine $t 100e6 0.01 0.0 1.2]
+    near [wave::mean $t $x] 1.2 1e-9 mean
+    near [wave::mean $t $x -from 0 -to 5e-9] [expr {1.2 + 0.02 / acos(-1.0)}] 1e-7 "mean of the first half period"
+    lassign [wave::range $t $x] low high
+    near $low 1.19 1e-9 low
+    near $high 1.21 1e-9 high
+}
+
+test "measure: mean weights uneven steps by their length" {
+    near [wave::mean {0.0 1.0 3.0 6.0} {0.0 1.0 3.0 6.0}] 3.0 1e-12 "mean of a ramp"
+    near [wave::mean {0.0 1.0 3.0 6.0} {0.0 1.0 3.0 6.0} -from 1.0] 3.5 1e-12 "mean from 1"
+}
+
+test "measure: window and span" {
+    set t [cases::grid 1e-9 10e-9]
+    lassign [wave::window $t 4e-9] from to
+    near $from 6e-9 1e-20 "window start"
+    near $to 10e-9 1e-20 "window end"
+    same [wave::span $t 2.5e-9 6.5e-9] {3 6} span
+    fails {wave::window $t 20e-9} "the run is 10.000 ns long*"
+    fails {wave::span $t 2.2e-9 2.8e-9} "fewer than two samples*"
+}
+
+test "measure: subtract and multiply" {
+    same [wave::subtract {3.0 5.0} {1.0 1.5}] {2.0 3.5} difference
+    same [wave::multiply {3.0 5.0} {1.0 -1.5}] {3.0 -7.5} product
+    fails {wave::subtract {1.0 2.0} {1.0}} "vectors differ in length*"
+}
+
+test "measure: reach on a known ramp" {
+    set times [cases::grid 1e-9 10e-9]
+    set values [lmap time $times {expr {$time / 10e-9}}]
+    near [wave::reach $times $values 0.95] 9.5e-9 1e-18 "time at 0.95"
+    near [wave::reach $times $values 0.45] 4.5e-9 1e-18 "time at 0.45"
+    same [wave::reach $times $values -1.0] 0.0 "time at -1"
+    fails {wave::reach $times $values 1.5} "the signal ends below*"
+    fails {wave::reach {} {} 1.0} "no values*"
+}
+
+test "measure: reach takes the last entry, not the first touch" {
+    set times {0 1 2 3 4 5 6}
+    set values {0.0 0.95 0.85 0.5 0.8 1.0 1.0}
+    near [wave::reach $times $values 0.9] 4.5 1e-12 "time at 0.9"
+}
+
+# Worst-of picks
+
+test "measure: farthest picks the larger deviation in both orders" {
+    same [wave::farthest {48 53} 50] 53 "{48 53}"
+    same [wave::farthest {53 48} 50] 53 "{53 48}"
+    same [wave::farthest {47 52} 50] 47 "{47 52}"
+    same [wave::farthest {52 47} 50] 47 "{52 47}"
+    same [wave::farthest {50.5 49 51.2 50} 50.0] 51.2 "four values"
+    same [wave::farthest {-3.0 2.0} 0.0] -3.0 "a negative value"
+}
+
+test "measure: farthest keeps the first value on a tie" {
+    same [wave::farthest {48 52} 50] 48 "{48 52}"
+    same [wave::farthest {52 48} 50] 52 "{52 48}"
+}
+
+proc unevenPulses {t percents} {
+    set period [expr {1.0 / 1.8e9}]
+    set delay 100e-12
+    lmap time $t {
+        set index [expr {int(floor(($time - $delay) / $period))}]
+        set percent [lindex $percents [expr {max(0, min($index, [llength $percents] - 1))}]]
+        set into [expr {$time - $delay - $index * $period}]
+        expr {$into >= 0.0 && $into < $percent / 100.0 * $period ? 1.2 : 0.0}
+    }
+}
+
+test "measure: worst duty is the cycle farthest from 50 % in both orders" {
+    set t [cases::grid 2e-12 3.5e-9]
+    set early [wave::duty $t [unevenPulses $t {45 52 52 52 52 52 52}] -level 0.6]
+    set late [wave::duty $t [unevenPulses $t {52 52 52 52 52 45 52}] -level 0.6]
+    set high [wave::duty $t [unevenPulses $t {48 48 56 48 48 48 48}] -level 0.6]
+    near [dict get $early worst] 45.0 0.5 "worst with 45 % first"
+    near [dict get $late worst] 45.0 0.5 "worst with 45 % last"
+    near [dict get $high worst] 56.0 0.5 "worst with 56 % among 48 %"
+}
+
+proc unevenSquare {t highs} {
+    set period [expr {1.0 / 1.8e9}]
+    set delay 100e-12
+    lmap time $t {
+        set index [expr {int(floor(($time - $delay) / $period))}]
+        set high [lindex $highs [expr {max(0, min($index, [llength $highs] - 1))}]]
+        set into [expr {$time - $delay - $index * $period}]
+        expr {$into >= 0.0 && $into < 0.5 * $period ? $high : 0.0}
+    }
+}
+
+test "measure: smallest swing with the smallest cycle first or last" {
+    set t [cases::grid 2e-12 3.5e-9]
+    set first [wave::swing $t [unevenSquare $t {1.0 1.2 1.2 1.2 1.2 1.2 1.2}] -level 0.5]
+    set last [wave::swing $t [unevenSquare $t {1.2 1.2 1.2 1.2 1.2 1.0 1.2}] -level 0.5]
+    same [llength [dict get $last cycles]] 6 "whole cycles"
+    near [lindex [dict get $last cycles] end] 1.0 1e-12 "last cycle"
+    near [dict get $first smallest] 1.0 1e-12 "smallest with the small cycle first"
+    near [dict get $last smallest] 1.0 1e-12 "smallest with the small cycle last"
+}
+
+# Settling
+
+proc growing {t rate {chirp 0.0}} {
+    set omega [expr {2.0 * acos(-1.0) * 1.8e9}]
+    set stop [lindex $t end]
+    lmap time $t {
+        set amplitude [expr {0.4 * (1.0 + $rate * $time)}]
+        expr {$amplitude * sin($omega * $time * (1.0 + 0.5 * $chirp * $time / $stop) + 0.3)}
+    }
+}
+
+test "measure: a steady tone is settled" {
+    set t [cases::grid 2e-12 30e-9]
+    set result [wave::settled $t [growing $t 0.0]]
+    near [dict get $result amplitude] 0.0 2e-4 "amplitude drift"
+    near [dict get $result period] 0.0 1e-7 "period drift"
+    same [dict get $result cycles] 53 cycles
+}
+
+test "measure: an envelope growing 1 % per ns is not settled" {
+    set t [cases::grid 2e-12 30e-9]
+    fails {wave::settled $t [growing $t 1e7]} "amplitude not settled*"
+}
+
+test "measure: an envelope growing 5 % over the window is not settled" {
+    set t [cases::grid 2e-12 30e-9]
+    fails {wave::settled $t [growing $t [expr {0.05 / 30e-9}]]} "amplitude not settled*"
+}
+
+test "measure: a decaying envelope is not settled" {
+    set t [cases::grid 2e-12 30e-9]
+    fails {wave::settled $t [growing $t [expr {-0.05 / 30e-9}]]} "amplitude not settled*"
+}
+
+test "measure: a growth of 0.1 % over the window passes" {
+    set t [cases::grid 2e-12 30e-9]
+    wave::settled $t [growing $t [expr {0.001 / 30e-9}]]
+}
+
+# The chirp is the rise in frequency from start to end of the run, and the
+# head and tail groups sit about 90 % of that apart
+test "measure: a period drifting 50 ppm is not settled" {
+    set t [cases::grid 2e-12 30e-9]
+    fails {wave::settled $t [growing $t 0.0 50e-6]} "period not settled*"
+    fails {wave::settled $t [growing $t 0.0 -50e-6]} "period not settled*"
+}
+
+test "measure: a period drifting 25 ppm is not settled" {
+    set t [cases::grid 2e-12 30e-9]
+    fails {wave::settled $t [growing $t 0.0 25e-6]} "period not settled*"
+}
+
+test "measure: a period drifting 10 ppm passes" {
+    set t [cases::grid 2e-12 30e-9]
+    set result [wave::settled $t [growing $t 0.0 10e-6]]
+    near [dict get $result period] 9e-6 1e-6 "period drift"
+}
+
+test "measure: settling needs twelve cycles" {
+    set t [cases::grid 2e-12 7e-9]
+    fails {wave::settled $t [growing $t 0.0]} "11 whole cycles*at least 12 needed"
+}

@@ -1,0 +1,347 @@
+# Post scripts on synthetic run folders
+
+# Run benches/<bench>_post.tcl on a folder and return its exit status, its
+# output and its figures as a list of name and value
+proc runPost {bench folder} {
+    global root
+    set script [file join $root benches ${bench}_post.tcl]
+    if {![file isfile $script]} {
+        error "no post script $script"
+    }
+    set saved [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    try {
+        lassign [runTcl [list $script]] status output errors
+    } finally {
+        unset ::env(SIGNOFF_DIR)
+        array set ::env $saved
+    }
+    set figures {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            lappend figures $name $value
+        }
+    }
+    dict create status $status output $output errors $errors figures $figures
+}
+
+# Values of one figure in print order
+proc figures {result name} {
+    set values {}
+    foreach {key value} [dict get $result figures] {
+        if {$key eq $name} {
+            lappend values $value
+        }
+    }
+    return $values
+}
+
+proc succeeded {result} {
+    if {[dict get $result status] != 0} {
+        error "exit status [dict get $result status]: [dict get $result errors]"
+    }
+}
+
+proc failedWith {result pattern} {
+    if {[dict get $result status] == 0} {
+        error "exit status 0, an error was expected"
+    }
+    if {[llength [dict get $result figures]]} {
+        error "figures printed by a failing run: [dict get $result figures]"
+    }
+    set errors [dict get $result errors]
+    if {![string match $pattern $errors]} {
+        error "wrong error '$errors', expected '$pattern'"
+    }
+}
+
+proc nearAll {values targets tolerance what} {
+    if {[llength $values] != [llength $targets]} {
+        error "[llength $values] $what figures ($values), [llength $targets] expected"
+    }
+    set index 0
+    foreach value $values target $targets {
+        near $value $target $tolerance "$what #$index"
+        incr index
+    }
+}
+
+# A copy of a case folder, less one file if named
+proc copyFolder {source name {missing ""}} {
+    set folder [cases::folder $name]
+    foreach path [glob -directory $source *.raw] {
+        if {[file tail $path] ne $missing} {
+            file copy $path $folder
+        }
+    }
+    return $folder
+}
+
+proc tankPair {t frequency amplitude} {
+    cases::pair [cases::sine $t $frequency $amplitude 0.3] 0.6
+}
+
+# Band
+
+set bandFrequencies {2100 2060 2025 1985 1950 1912 1880 1845}
+set bandDuty {49.0 48.5 51.0 50.5 47.0 52.0 50.0 49.5}
+
+# Code 011 dips to 0.7 V for a few cycles mid-window, and codes 110 and 111
+# are 0.4 % low over the first and the last whole cycle of the window, which
+# settles. Code 101 has a clock of 0.06 to 1.14 V, the rest run 0 to 1.2 V.
+proc bandSet {name frequencies} {
+    global bandDuty
+    set folder [cases::folder $name]
+    set t [cases::grid 4e-12 32e-9]
+    set omega [expr {2.0 * acos(-1.0) * 1e6}]
+    foreach code {000 001 010 011 100 101 110 111} frequency $frequencies duty $bandDuty {
+        set value [scan $code %b]
+        set amplitude [expr {0.8 - 0.01 * $value}]
+        set tank [lmap time $t {
+            set level $amplitude
+            if {$value == 3 && $time > 14e-9 && $time < 17e-9} {
+                set level 0.7
+            } elseif {($value == 6 && $time < 3.1e-9) || ($value == 7 && $time > 30.9e-9)} {
+                set level [expr {0.996 * $amplitude}]
+            }
+            expr {$level * sin($omega * $frequency * $time + 0.3)}
+        }]
+        lassign [cases::pair $tank 0.6] outp outn
+        if {$value == 5} {
+            set clk [cases::pulses $t [expr {$frequency * 1e6}] $duty 0.06 1.14]
+        } else {
+            set clk [cases::pulses $t [expr {$frequency * 1e6}] $duty 0.0 1.2]
+        }
+        set vdd [cases::sine $t 1.8e9 [expr {0.002 + 0.0001 * $value}] 0.0 1.2]
+        set tail [cases::constant $t [expr {0.9 + 0.005 * $value}]]
+        set isup [cases::constant $t [expr {0.005 + 0.0001 * $value}]]
+        cases::write [file join $folder band_c$code.raw] [dict create time $t \
+            v(outp) $outp v(outn) $outn v(clk) $clk v(vdd) $vdd v(tail) $tail i(isup) $isup]
+    }
+    return $folder
+}
+
+set bandFalling [bandSet band_falling $bandFrequencies]
+set bandRising [bandSet band_rising [lreverse $bandFrequencies]]
+
+test "post band: figures of a known band" {
+    global bandFalling bandFrequencies bandDuty
+    set result [runPost band $bandFalling]
+    succeeded $result
+    nearAll [figures $result step_mhz] {40 35 40 35 38 32 35} 0.002 step_mhz
+    nearAll [figures $result f_top_mhz] 2100 0.002 f_top_mhz
+    nearAll [figures $result f_bottom_mhz] 1845 0.002 f_bottom_mhz
+    nearAll [figures $result f_nominal_mhz] 1985 0.002 f_nominal_mhz
+    nearAll [figures $result duty_pct] $bandDuty 0.01 duty_pct
+    nearAll [figures $result clk_swing_pct] {100 100 100 100 100 90 100 100} 0.01 clk_swing_pct
+    nearAll [figures $result tank_swing_v] {0.80 0.79 0.78 0.70 0.76 0.75 0.73704 0.72708} 0.0002 tank_swing_v
+    nearAll [figures $result power_mw] {6.00 6.12 6.24 6.36 6.48 6.60 6.72 6.84} 0.002 power_mw
+    nearAll [figures $result tail_vsd_mv] {300 295 290 285 280 275 270 265} 0.1 tail_vsd_mv
+    nearAll [figures $result vdd_ripple_mv] {2.0 2.1 2.2 2.3 2.4 2.5 2.6 2.7} 0.002 vdd_ripple_mv
+}
+
+test "post band: extremes and steps with the band the other way up" {
+    global bandRising bandFrequencies
+    set result [runPost band $bandRising]
+    succeeded $result
+    nearAll [figures $result step_mhz] {-35 -32 -38 -35 -40 -35 -40} 0.002 step_mhz
+    nearAll [figures $result f_top_mhz] 2100 0.002 f_top_mhz
+    nearAll [figures $result f_bottom_mhz] 1845 0.002 f_bottom_mhz
+    nearAll [figures $result f_nominal_mhz] 1950 0.002 f_nominal_mhz
+}
+
+test "post band: a missing code fails" {
+    global bandFalling
+    failedWith [runPost band [copyFolder $bandFalling band_missing band_c111.raw]] "wave: no raw file *band_c111.raw"
+}
+
+test "post band: a missing vector fails" {
+    set folder [cases::folder band_vector]
+    set t [cases::grid 4e-12 32e-9]
+    lassign [tankPair $t 2e9 0.8] outp outn
+    foreach code {000 001 010 011 100 101 110 111} {
+        cases::write [file join $folder band_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn]
+    }
+    failedWith [runPost band $folder] "wave: band_c000.raw: no vector clk*"
+}
+
+test "post band: a growing tank fails" {
+    global bandFalling
+    set folder [copyFolder $bandFalling band_growing band_c010.raw]
+    set t [cases::grid 4e-12 32e-9]
+    set tank [lmap time $t value [cases::sine $t 2025e6 1.0 0.3] {expr {0.8 * (1.0 + 1e7 * $time) * $value}}]
+    lassign [cases::pair $tank 0.6] outp outn
+    set other [wave::raw [file join $bandFalling band_c010.raw]]
+    dict set other v(outp) $outp
+    dict set other v(outn) $outn
+    cases::write [file join $folder band_c010.raw] $other
+    failedWith [runPost band $folder] "wave: amplitude not settled*"
+}
+
+# Pushing
+
+set pushingSupplies {1080 1140 1200 1260 1320}
+
+# Code 000 falls 50 MHz/V, and code 111 is a parabola, 30 MHz/V at 1.2 V
+# with 400 MHz/V^2
+proc pushingFrequency {code millivolts} {
+    set offset [expr {$millivolts / 1000.0 - 1.2}]
+    if {$code eq "000"} {
+        expr {2050.0 - 50.0 * $offset}
+    } else {
+        expr {1700.0 + 30.0 * $offset + 400.0 * $offset * $offset}
+    }
+}
+
+proc pushingSet {name} {
+    global pushingSupplies
+    set folder [cases::folder $name]
+    set t [cases::grid 4e-12 32e-9]
+    foreach code {000 111} {
+        foreach millivolts $pushingSupplies {
+            lassign [tankPair $t [expr {[pushingFrequency $code $millivolts] * 1e6}] 0.8] outp outn
+            cases::write [file join $folder pushing_c${code}_v$millivolts.raw] \
+                [dict create time $t v(outp) $outp v(outn) $outn]
+        }
+    }
+    return $folder
+}
+
+set pushingFolder [pushingSet pushing]
+
+test "post pushing: slopes of a known pushing, one per interval and code" {
+    global pushingFolder
+    set result [runPost pushing $pushingFolder]
+    succeeded $result
+    nearAll [figures $result pushing_mhz_per_v] {50 50 50 50 42 6 54 102} 0.02 pushing_mhz_per_v
+}
+
+test "post pushing: a missing supply point fails" {
+    global pushingFolder
+    failedWith [runPost pushing [copyFolder $pushingFolder pushing_missing pushing_c111_v1260.raw]] \
+        "wave: no raw file *pushing_c111_v1260.raw"
+}
+
+test "post pushing: a truncated file fails" {
+    global pushingFolder
+    set folder [copyFolder $pushingFolder pushing_truncated]
+    cases::truncate [file join $folder pushing_c000_v1200.raw] 1000
+    failedWith [runPost pushing $folder] "wave: *pushing_c000_v1200.raw is truncated*"
+}
+
+# Spur
+
+# The ripple and the modulation start at 55 ns, as in the bench
+proc spurSet {name levels ripples} {
+    set folder [cases::folder $name]
+    set t [cases::grid 4e-12 90e-9]
+    foreach code {000 111} level $levels ripple $ripples {
+        set beta [expr {2.0 * pow(10.0, $level / 20.0)}]
+        set tank [cases::modulated $t 1.8e9 0.8 $beta 100e6 0.9 55e-9]
+        lassign [cases::pair $tank 0.6] outp outn
+        set vdd [cases::supply $t 1.2 $ripple 100e6 55e-9 0.003]
+        cases::write [file join $folder spur_c$code.raw] \
+            [dict create time $t v(outp) $outp v(outn) $outn v(vdd) $vdd]
+    }
+    return $folder
+}
+
+set spurFolder [spurSet spur {-52.0 -47.0} {0.0100 0.0103}]
+
+test "post spur: spurs of a known modulation scaled to 10 mV" {
+    global spurFolder
+    set result [runPost spur $spurFolder]
+    succeeded $result
+    nearAll [figures $result spur_dbc] [list -52.0 [expr {-47.0 + 20.0 * log10(10.0 / 10.3)}]] 0.05 spur_dbc
+}
+
+test "post spur: 9 mV at the pin fails" {
+    failedWith [runPost spur [spurSet spur_low {-52.0 -47.0} {0.0100 0.0090}]] \
+        "wave: supply ripple at 100 MHz is * mV, outside 9.500 to 10.500 mV"
+}
+
+test "post spur: a missing code fails" {
+    global spurFolder
+    failedWith [runPost spur [copyFolder $spurFolder spur_missing spur_c000.raw]] "wave: no raw file *spur_c000.raw"
+}
+
+test "post spur: a run that stops before the fit window closes fails" {
+    global spurFolder
+    set folder [copyFolder $spurFolder spur_short spur_c111.raw]
+    set vectors [wave::raw [file join $spurFolder spur_c111.raw]]
+    set last [lsearch -sorted -real -bisect [dict get $vectors time] 80e-9]
+    foreach name [dict keys $vectors] {
+        dict set vectors $name [lrange [dict get $vectors $name] 0 $last]
+    }
+    cases::write [file join $folder spur_c111.raw] $vectors
+    failedWith [runPost spur $folder] "wave: spur_c111.raw ends at * s, before the fit window closes"
+}
+
+# Startup
+
+# The enable edge is at 20.5 ns at mid level. The tank amplitude ramps from
+# there to 0.8 V in 10 ns, so it reaches 90 % 9 ns after the edge, and from
+# 50 ns it carries 1 % of amplitude modulation at 10 MHz.
+proc startupSet {name {edges 1}} {
+    set folder [cases::folder $name]
+    set t [cases::grid 5e-12 150e-9]
+    set omega [expr {2.0 * acos(-1.0) * 1.8e9}]
+    set omegaM [expr {2.0 * acos(-1.0) * 10e6}]
+    set tank [lmap time $t {
+        set share [expr {min(1.0, max(1e-3, ($time - 20.5e-9) / 10e-9))}]
+        if {$time > 50e-9} {
+            set share [expr {$share * (1.0 + 0.01 * sin($omegaM * ($time - 50e-9)))}]
+        }
+        expr {0.8 * $share * sin($omega * $time + 0.3)}
+    }]
+    lassign [cases::pair $tank 0.45] outp outn
+    set en [lmap time $t {
+        set level [expr {min(1.0, max(0.0, ($time - 20e-9) / 1e-9))}]
+        if {$edges > 1 && $time > 100e-9} {
+            set level [expr {$time < 101e-9 ? 0.0 : 1.0}]
+        }
+        expr {1.2 * $level}
+    }]
+    cases::write [file join $folder startup.raw] [dict create time $t v(outp) $outp v(outn) $outn v(en) $en]
+    return $folder
+}
+
+set startupFolder [startupSet startup]
+
+test "post startup: start-up time and envelope ripple of a known ramp" {
+    global startupFolder
+    set result [runPost startup $startupFolder]
+    succeeded $result
+    nearAll [figures $result t90_ns] 9.0 0.02 t90_ns
+    nearAll [figures $result envelope_pp_pct] 2.0 0.06 envelope_pp_pct
+}
+
+test "post startup: two enable edges fail" {
+    failedWith [runPost startup [startupSet startup_twice 2]] "wave: 2 rising enable edges, exactly one expected"
+}
+
+test "post startup: a missing file fails" {
+    failedWith [runPost startup [cases::folder startup_missing]] "wave: no raw file *startup.raw"
+}
+
+# Buffer mismatch
+
+# A clean 47 % clock from 0 V to the supply, so the figure is the same
+# whether it is taken as the window duty or the worst cycle
+proc bufferSet {name} {
+    set folder [cases::folder $name]
+    set t [cases::grid 4e-12 60e-9]
+    cases::write [file join $folder buffer_mc.raw] [dict create time $t \
+        v(clk) [cases::pulses $t 1.8e9 47.0 0.0 1.2] v(vdd) [cases::constant $t 1.2]]
+    return $folder
+}
+
+test "post buffer_mc: duty of a known clock" {
+    set result [runPost buffer_mc [bufferSet buffer_mc]]
+    succeeded $result
+    nearAll [figures $result duty_pct] 47.0 0.01 duty_pct
+}
+
+test "post buffer_mc: a missing file fails" {
+    failedWith [runPost buffer_mc [cases::folder buffer_mc_missing]] "wave: no raw file *buffer_mc.raw"
+}
