@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 CELLS := vtc_core vtc_tail vtc_bias vtc_bank vtc_buf vtc_decap vtc_coil
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists band test signoff check tailnoise-sweep clean
+.PHONY: all netlists band test signoff check tailnoise-sweep pushing-step clean
 
 all: netlists
 
@@ -38,6 +38,11 @@ check: netlists
 
 tailnoise-sweep: netlists
 	signoff sim signoff/veltankclock.toml tailnoise_sweep --corner tt
+
+# Pushing at typical with the sign-off step and with half of it
+pushing-step: netlists
+	signoff sim signoff/veltankclock.toml pushing --corner tt --out build/pushing-2ps
+	signoff sim signoff/veltankclock.toml pushing --corner tt --at tstep=1p --out build/pushing-1ps
 
 clean:
 	rm -rf build spec

@@ -11,10 +11,17 @@ veltankclock band: frequency, swing, duty and power at every code
 set filetype=binary
 save v(xdut.outp) v(xdut.outn) v(clk) v(vdd) v(xdut.tail) vsup#branch
 
-* common mode from the static point
+* common mode from the static point, then the running common mode from a
+* short run at the first code, so each run starts with no common-mode step
 op
 let cm = v(xdut.outp)
 alterparam ic_cm = $&cm
+reset
+tran 2p 20n 0 2p
+let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
+meas tran running_cm avg tank_cm from=12n to=20n
+alterparam ic_cm = $&running_cm
+destroy all
 
 foreach b2 0 1
   foreach b1 0 1
@@ -23,7 +30,7 @@ foreach b2 0 1
       alterparam c1 = $b1
       alterparam c2 = $b2
       reset
-      tran 2p 90n 0 2p
+      tran 2p 60n 0 2p
       let outp = v(xdut.outp)
       let outn = v(xdut.outn)
       let clk = v(clk)

@@ -28,11 +28,12 @@ cwire_nbias nbias 0 5f
 cclk clk 0 50f
 
 * The operating point charges the coupling capacitors to the drive's common
-* mode, so the input network has settled long before the last 10 ns.
+* mode. The buffer's duty loop still needs about 30 ns, so we run 50 ns and
+* the post script measures the last 10 ns.
 .control
 set filetype=binary
 save v(clk) v(vdd)
-tran 2p 34n 0 2p
+tran 2p 50n 0 2p
 let clk = v(clk)
 let vdd = v(vdd)
 write buffer_mc.raw clk vdd

@@ -16,22 +16,32 @@ foreach code 0 1
   alterparam c1 = $code
   alterparam c2 = $code
   alterparam ripple = 0
+  alterparam ripple_delay = 0
   alterparam ic_cm = 0.45
   reset
 
-  * The source amplitude is set from the small-signal gain from source to pin
-  * at 100 MHz, so the pin sees 10 mV. The post script checks it from the fit.
+  * common mode from the static point, then the running common mode from a
+  * short run, so the measured run starts with no common-mode step
   op
   let cm = v(xdut.outp)
   alterparam ic_cm = $&cm
+  reset
+  tran 2p 20n 0 2p
+  let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
+  meas tran running_cm avg tank_cm from=12n to=20n
+  alterparam ic_cm = $&running_cm
+  destroy all
+
+  * The source amplitude is set from the small-signal gain from source to pin
+  * at 100 MHz, so the pin sees 10 mV. The post script checks it from the fit.
   ac lin 1 100meg 100meg
   let amplitude = 0.01/mag(v(vdd))
   echo source ripple for code $code: $&amplitude V
   alterparam ripple = $&amplitude
-  alterparam ripple_delay = 55n
+  alterparam ripple_delay = 40n
   reset
 
-  tran 2p 90n 0 2p
+  tran 2p 75n 0 2p
   let outp = v(xdut.outp)
   let outn = v(xdut.outn)
   let vdd = v(vdd)

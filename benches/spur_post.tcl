@@ -1,10 +1,10 @@
 # spur: phase modulation of the tank crossings by 100 MHz supply ripple
 source [file join [file dirname [info script]] .. tools wave.tcl]
 
-# The ripple starts at 55 ns, so we check settling just before it and fit the
+# The ripple starts at 40 ns, so we check settling just before it and fit the
 # last three ripple periods, which leaves the supply network 5 ns to respond.
-set settleWindow {40e-9 55e-9}
-set fitWindow {60e-9 90e-9}
+set settleWindow {15e-9 40e-9}
+set fitWindow {45e-9 75e-9}
 
 wave::run {
     set folder [wave::folder $argv]

@@ -54,3 +54,18 @@ on from a transient operating point. The .ic seed was dropped with it, so the
 oscillation grew from numerical noise. The real buffer drives clk, but any
 floating node has the same effect, so every new cell is checked for a clean
 operating point before its bench runs.
+
+Common-mode step at the start of each run
+-----------------------------------------
+
+The first band runs started from a 10 mV seed about the static common mode
+of the tank (0.547 V at typical), while the running common mode sits near
+0.474 V. The 73 mV step couples through each off unit's capacitors into its
+switch nodes, which recover through the rppd resistors and the feed inverter
+in about 25 ns, and the frequency crept by 30 to 50 ppm per 10 ns for most of
+a 90 ns run. Two changes fixed it. The bank's feed PMOS grew to 8 um per unit
+and its resistors shrank to 25 kohm, and every band, pushing and spur deck now
+takes the running common mode from a 20 ns run and seeds its measured runs
+there. The step then falls to a few millivolts, and a 60 ns run at code 000
+settles to 6 ppm and 0.05 % over its last 30 ns at typical (scratch run of
+the band deck at code 000 with every cell as transistors).

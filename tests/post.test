@@ -231,15 +231,15 @@ test "post pushing: a truncated file fails" {
 
 # Spur
 
-# The ripple and the modulation start at 55 ns, as in the bench
+# The ripple and the modulation start at 40 ns, as in the bench
 proc spurSet {name levels ripples} {
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 90e-9]
+    set t [cases::grid 4e-12 75e-9]
     foreach code {000 111} level $levels ripple $ripples {
         set beta [expr {2.0 * pow(10.0, $level / 20.0)}]
-        set tank [cases::modulated $t 1.8e9 0.8 $beta 100e6 0.9 55e-9]
+        set tank [cases::modulated $t 1.8e9 0.8 $beta 100e6 0.9 40e-9]
         lassign [cases::pair $tank 0.6] outp outn
-        set vdd [cases::supply $t 1.2 $ripple 100e6 55e-9 0.003]
+        set vdd [cases::supply $t 1.2 $ripple 100e6 40e-9 0.003]
         cases::write [file join $folder spur_c$code.raw] \
             [dict create time $t v(outp) $outp v(outn) $outn v(vdd) $vdd]
     }
@@ -269,7 +269,7 @@ test "post spur: a run that stops before the fit window closes fails" {
     global spurFolder
     set folder [copyFolder $spurFolder spur_short spur_c111.raw]
     set vectors [wave::raw [file join $spurFolder spur_c111.raw]]
-    set last [lsearch -sorted -real -bisect [dict get $vectors time] 80e-9]
+    set last [lsearch -sorted -real -bisect [dict get $vectors time] 65e-9]
     foreach name [dict keys $vectors] {
         dict set vectors $name [lrange [dict get $vectors $name] 0 $last]
     }

@@ -7,14 +7,13 @@ set fixed_side 30.75e-6
 set unit_side 16.6e-6
 set switch_width 100u
 set switch_fingers 20
-set pull_width 1u
-set bias_length 96e-6
+set bias_length 48e-6
 set first_n 0.5u
 set first_p 1u
-set second_n 2u
-set second_p 4u
-set feed_n 0.5u
-set feed_p 2u
+set second_n 2
+set second_p 4
+set feed_n 0.5
+set feed_p 8
 
 # Unit number to code bit, bit0 one unit, bit1 two, bit2 four
 set bits {1 d0 2 d1 3 d1 4 d2 5 d2 6 d2 7 d2}
@@ -38,8 +37,8 @@ proc nmos {name x y drain gate source width length fingers} {
     pin [expr {$x + 20}] $y vss
 }
 
-proc pmos {name x y drain gate width {supply vdd}} {
-    emit "C {sg13g2_pr/sg13_lv_pmos.sym} $x $y 0 0 {name=$name l=0.13u w=$width ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}"
+proc pmos {name x y drain gate width {supply vdd} {fingers 1}} {
+    emit "C {sg13g2_pr/sg13_lv_pmos.sym} $x $y 0 0 {name=$name l=0.13u w=$width ng=$fingers m=1 model=sg13_lv_pmos spiceprefix=X}"
     pin [expr {$x + 20}] [expr {$y - 30}] $supply
     pin [expr {$x - 20}] $y $gate 0
     pin [expr {$x + 20}] [expr {$y + 30}] $drain
@@ -76,14 +75,17 @@ emit "T {CA, CB: cap_cmim [format %g [expr {$unit_side * 1e6}]]u square, about 0
 0.208 pF on and 0.027 pF off in small signal, and steps the running tank by 0.177 pF differential.} 0 -1060 0 0 0.2 0.2 {}"
 emit "T {MS: 20 x 5u at minimum length, 6.3 ohm on, so the on unit's Q is 67 at 1.8 GHz and still 46 at slow, 110 C and 1.08 V.
 Its junctions and overlaps set most of the off capacitance, so it is no wider than that Q needs.} 0 -1010 0 0 0.2 0.2 {}"
-emit "T {MA, MB: 1u pull-downs, which only hold the on unit's switch nodes at vss. RA, RB: rppd 0.5u x 96u, about 49 kohm,
-bias the off unit's switch nodes from the feed node so the junctions stay reverse biased, and load the tank by under 2% of R_p.} 0 -960 0 0 0.2 0.2 {}"
-emit "T {MN1, MP1 and MN2, MP2: an inverter pair per unit, so all seven units, their gate loads and edges are identical
-and the bank tiles one unit cell. The second stage charges the 0.16 pF switch gate in about 0.2 ns.} 0 -910 0 0 0.2 0.2 {}"
-emit "T {MP3, MN3: a third inverter, driven from the switch gate, takes the feed node to vb while the unit is off and to vss
+emit "T {RA, RB: rppd 0.5u x 48u, about 25 kohm, bias the switch nodes from the bit's feed node, to vb when off so the junctions
+stay reverse biased and to vss when on. They load the tank by about 4% of R_p and keep the switch nodes' time constant
+near 15 ns, so the band settles within its run.} 0 -960 0 0 0.2 0.2 {}"
+emit "T {MN1, MP1 and MN2, MP2: the inverter pair of each bit. The second stage has one finger per unit it drives
+(N 2u and P 4u each), so every switch gate sees the same drive and charges its 0.16 pF in about 0.2 ns.} 0 -910 0 0 0.2 0.2 {}"
+emit "T {MP3, MN3: a third inverter per bit, driven from the switch gates, takes the feed node to vb while the bit is off and to vss
 while it is on, so that an on unit draws no current from vb. MP3 sits in its own n-well on vb, so that no junction couples
-vdd into vb. At 2u it still charges a unit that turns off to 90% of vb in 130 ns at slow and -20 C, where vb barely clears
-its threshold. MN3 at 0.5u only holds the feed node at vss.} 0 -860 0 0 0.2 0.2 {}"
+vdd into vb. It is 8u per unit because vb barely clears its threshold, and its on-resistance sets the time
+the switch nodes take to recover from the tank's common-mode step at start-up. MN3 at 0.5u per unit only holds the feed node at vss.} 0 -860 0 0 0.2 0.2 {}"
+emit "T {The drivers are shared per bit rather than repeated per unit. A static code needs no more, and the three drivers
+cost far less simulation time than seven.} 0 -780 0 0 0.2 0.2 {}"
 
 # Ports
 set y -700
@@ -97,38 +99,41 @@ foreach {port symbol} {outp iopin outn iopin d0 ipin d1 ipin d2 ipin vb ipin vdd
 mim CFP 0 -500 outp outn $fixed_side
 mim CFN 100 -500 outn outp $fixed_side
 
+# Bit drivers, one finger per unit driven
+set x 300
+foreach {bit units} {d0 1 d1 2 d2 4} {
+    set on on_$bit
+    set off off_$bit
+    set feed feed_$bit
+    emit "T {driver $bit} $x 220 0 0 0.3 0.3 {}"
+    pmos MP1_$bit $x 330 $off $bit $first_p
+    nmos MN1_$bit $x 430 $off $bit vss $first_n 0.13u 1
+    pmos MP2_$bit [expr {$x + 150}] 330 $on $off [format %gu [expr {$second_p * $units}]] vdd $units
+    nmos MN2_$bit [expr {$x + 150}] 430 $on $off vss [format %gu [expr {$second_n * $units}]] 0.13u $units
+    pmos MP3_$bit [expr {$x + 300}] 330 $feed $on [format %gu [expr {$feed_p * $units}]] vb $units
+    nmos MN3_$bit [expr {$x + 300}] 430 $feed $on vss [format %gu [expr {$feed_n * $units}]] 0.13u $units
+    estimate Cwire_on_$bit [expr {$x + 400}] 330 $on [format %gf [expr {3 * $units}]]
+    estimate Cwire_off_$bit [expr {$x + 500}] 330 $off 3f
+    estimate Cwire_feed_$bit [expr {$x + 600}] 330 $feed [format %gf [expr {1 * $units}]]
+    incr x 800
+}
+
 # Switched units
 foreach {unit bit} $bits {
     set x [expr {300 + 500 * ($unit - 1)}]
     set a a$unit
     set b b$unit
-    set on on$unit
-    set off off$unit
-    set feed feed$unit
 
     emit "T {unit $unit on $bit} $x -620 0 0 0.3 0.3 {}"
     mim CA$unit $x -500 outp $a $unit_side
     mim CB$unit [expr {$x + 100}] -500 outn $b $unit_side
-    nmos MS$unit [expr {$x + 200}] -500 $a $on $b $switch_width 0.13u $switch_fingers
+    nmos MS$unit [expr {$x + 200}] -500 $a on_$bit $b $switch_width 0.13u $switch_fingers
+    rppd RA$unit [expr {$x + 200}] -300 feed_$bit $a $bias_length
+    rppd RB$unit [expr {$x + 300}] -300 feed_$bit $b $bias_length
 
-    nmos MA$unit $x -300 $a $on vss $pull_width 0.13u 1
-    nmos MB$unit [expr {$x + 100}] -300 $b $on vss $pull_width 0.13u 1
-    rppd RA$unit [expr {$x + 200}] -300 $feed $a $bias_length
-    rppd RB$unit [expr {$x + 300}] -300 $feed $b $bias_length
-
-    pmos MP1_$unit $x -130 $off $bit $first_p
-    nmos MN1_$unit $x -30 $off $bit vss $first_n 0.13u 1
-    pmos MP2_$unit [expr {$x + 150}] -130 $on $off $second_p
-    nmos MN2_$unit [expr {$x + 150}] -30 $on $off vss $second_n 0.13u 1
-    pmos MP3_$unit [expr {$x + 300}] -130 $feed $on $feed_p vb
-    nmos MN3_$unit [expr {$x + 300}] -30 $feed $on vss $feed_n 0.13u 1
-
-    emit "T {wire estimate} $x 60 0 0 0.2 0.2 {}"
-    estimate Cwire_a$unit $x 140 $a 2f
-    estimate Cwire_b$unit [expr {$x + 100}] 140 $b 2f
-    estimate Cwire_on$unit [expr {$x + 200}] 140 $on 3f
-    estimate Cwire_off$unit [expr {$x + 300}] 140 $off 3f
-    estimate Cwire_feed$unit [expr {$x + 400}] 140 $feed 1f
+    emit "T {wire estimate} $x -200 0 0 0.2 0.2 {}"
+    estimate Cwire_a$unit $x -120 $a 2f
+    estimate Cwire_b$unit [expr {$x + 100}] -120 $b 2f
 }
 
 set channel [open $output w]

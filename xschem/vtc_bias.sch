@@ -34,8 +34,8 @@ C {lab_pin.sym} 1380 -330 0 1 {name=l11 lab=nbias}
 C {lab_pin.sym} 1340 -300 0 0 {name=l12 lab=nbias}
 C {lab_pin.sym} 1380 -270 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 1380 -300 0 1 {name=l14 lab=vss}
-T {MNN: nbias diode. The buffer mirrors its tail
-and its input bias from this device.} 1410 -255 0 0 0.2 0.2 {}
+T {MNN: nbias diode, 2u at 0.5u, about 0.48 V at 25 uA.
+The buffer mirrors its tail and input bias from it.} 1410 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -40 0 0 {name=MNPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -70 0 1 {name=l15 lab=nbias}
 C {lab_pin.sym} 80 -40 0 0 {name=l16 lab=en_b}
