@@ -11,29 +11,59 @@ veltankclock pushing: frequency against supply at codes 000 and 111
 .param ic_cm=0.45
 .ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
 
+* MT's gate at its running value: the tail falls when the quad starts and
+* couples a step of a few mV onto pg through MT's gate capacitance, which the
+* filter takes hundreds of ns to remove. pg is seeded so that it lands on its
+* settled value, pbias, once that step has happened.
+.param ic_pg=0.5
+.ic v(xdut.xtail.pg)={ic_pg}
+
 .control
 set filetype=binary
-save v(xdut.outp) v(xdut.outn)
+save v(xdut.outp) v(xdut.outn) v(xdut.xtail.pg) v(xdut.pbias)
 
 * common mode from the static point, then the running common mode from a
-* short run at the first code, so each run starts with no common-mode step
+* short run at code 000 and 1.2 V, so each run starts with no common-mode step
+alterparam vsupply = 1.2
+reset
 op
 let cm = v(xdut.outp)
 alterparam ic_cm = $&cm
+let pg_static = v(xdut.xtail.pg)
+set pg_static = $&pg_static
+alterparam ic_pg = $pg_static
 reset
 tran $&tstep 20n 0 $&tstep
 let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-meas tran running_cm avg tank_cm from=12n to=20n
+meas tran running_cm avg tank_cm from=12n to=20n > /dev/null
 alterparam ic_cm = $&running_cm
 destroy all
 
+foreach millivolts 1080 1140 1200 1260 1320
+  alterparam vsupply = $millivolts/1000
 
-foreach code 0 1
-  foreach millivolts 1080 1140 1200 1260 1320
+  * at each supply MT's gate from its static point, and a short run at
+  * code 000 from the running common mode that gives the step on pg
+  alterparam c0 = 0
+  alterparam c1 = 0
+  alterparam c2 = 0
+  reset
+  op
+  let pg_static = v(xdut.xtail.pg)
+  set pg_static = $&pg_static
+  alterparam ic_pg = $pg_static
+  reset
+  tran $&tstep 20n 0 $&tstep
+  meas tran pg_running avg v(xdut.xtail.pg) from=14n to=20n > /dev/null
+  meas tran pbias_running avg v(xdut.pbias) from=14n to=20n > /dev/null
+  let pg_seed = pbias_running + $pg_static - pg_running
+  alterparam ic_pg = $&pg_seed
+  destroy all
+
+  foreach code 0 1
     alterparam c0 = $code
     alterparam c1 = $code
     alterparam c2 = $code
-    alterparam vsupply = $millivolts/1000
     reset
 
     tran $&tstep 60n 0 $&tstep

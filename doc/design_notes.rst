@@ -16,21 +16,52 @@ of the tail current flowing into the quad at its static operating point. The
 quad's drains share one node there, because the coil shorts the tank at DC
 and the tail noise enters in common mode.
 
-SWEEP_TABLE
+Tail current noise density in pA/rtHz, from ``make tailnoise-sweep`` at
+typical (tt, 1.2 V, 27 C), run on 2026-12-24 with the present quad (NMOS
+240 um, PMOS 300 um) and MT (500 um at 0.5 um):
+
+=============== ============= ============= ======= ===== =======
+R_F length (um) C_F side (um) C_T side (um) 100 kHz 1 MHz 3.6 GHz
+=============== ============= ============= ======= ===== =======
+38              36            52            623.6   277.0 15.95
+38              36            73            623.6   277.0 16.22
+38              80            52            616.1   168.6 16.02
+38              80            73            616.1   168.6 16.24
+50              36            52            638.8   277.0 15.95
+50              36            73            638.8   277.0 16.22
+50              80            52            626.4   152.2 16.02
+50              80            73            626.4   152.2 16.24
+96              36            52            691.2   250.9 15.95
+96              36            73            691.2   250.9 16.22
+96              80            52            649.7   114.4 16.02
+96              80            73            649.7   114.4 16.24
+=============== ============= ============= ======= ===== =======
 
 The density at 100 kHz is flicker noise of MT and the mirror and hardly moves
 with the filter. At 1 MHz the diode MD, the mirror's reference and R_F
 dominate until the filter corner falls below about 1 MHz, and a larger C_F is
 what brings it down. At 3.6 GHz the density is set by the quad's own devices
-seen through the tail impedance, and C_T moves it by less than 1 %, so C_T
+seen through the tail impedance, and C_T moves it by about 2 %, so C_T
 stays at 4 pF for its other jobs (feeding the quad's peak current while MT is
 near triode, and holding the tail still when vdd moves).
 
+The same sweep with the first quad (NMOS 60 um, PMOS 120 um) and MT at
+250 um read about 200, 46 and 12.3 pA/rtHz at the chosen point, and with the
+present quad and MT at 250 um 534, 111 and 15.6 pA/rtHz. The first quad held
+MT near triode even at typical, where MT's noise reaches the quad
+degenerated; with the wider quad MT is in saturation at the static point and
+its own noise comes through whole, and the wider MT (see the note on
+pushing) works at a higher gm/I, which turns the mirror's voltage noise into
+more current noise. The choice of R_F, C_F and C_T was the same each time.
+
 We chose R_F = rppd 0.5 um x 50 um (about 26 kohm) and C_F = cap_cmim
 80 um x 80 um (about 9.6 pF). With the diode's 1/gm and MT's gate the time
-constant is near 300 ns, so pbias and pg settle within 2 us of ibias
-appearing. A longer R_F (96 um) lowers the 1 MHz density further but puts the
-time constant near 560 ns, which leaves the gate short of settled at 2 us.
+constant is near 350 ns at typical: in a scratch power-up run (bias, tail
+and quad alone at typical, ibias stepped from 0 to 50 uA) the tail current
+was within 0.5 % of its final value 2 us after ibias appeared. The same run
+has not been made at slow. A longer R_F (96 um) lowers the 1 MHz density
+further but nearly doubles the time constant, which leaves the gate short
+of settled at 2 us.
 
 Start-up step on the tail gate
 ------------------------------
@@ -69,3 +100,111 @@ takes the running common mode from a 20 ns run and seeds its measured runs
 there. The step then falls to a few millivolts, and a 60 ns run at code 000
 settles to 6 ppm and 0.05 % over its last 30 ns at typical (scratch run of
 the band deck at code 000 with every cell as transistors).
+
+Buffer toggling on a still tank
+-------------------------------
+
+With en high and the tank still, the first buffer toggled clk at about
+55 MHz. The duty loop integrates the duty error into the pair's gate bias,
+and with no carrier on the gates it drives the pair back and forth across its
+own threshold, a relaxation oscillation set by the loop's 100 kohm and 300 fF
+averages. It shows in the start-up bench as clock edges before the tank has
+grown. It is not yet fixed: the clock is only meant to be used once the
+controller's ready is high, and the controller is not built yet. The figure
+is from scratch transients of vtc_buf at typical, which were not kept.
+
+In the same scratch runs the duty loop settled 65 to 80 ns after en rose,
+inside the start-up time, and the buffer loaded the tank with about 26 to
+29.5 fF per side (the coupling capacitor in series with the pair's gate),
+which the bank's fixed MIM absorbs.
+
+No start-up at slow
+-------------------
+
+With the first quad (PMOS 120 um, NMOS 60 um, both at minimum length) the
+oscillator did not start at slow: the startup run at ss, -20 C and 1.08 V
+ended with the tank below 1 uV, and the band run at slow decayed from its
+10 mV seed at code 000. At typical and 1.08 V code 111 took about 50 ns to
+grow, so the pushing window at that point was still growing (7.7 % apart in
+amplitude). The cause is the static stack. At slow V_GS + V_SG meets the
+supply, MT sits in triode with 19 mV across it, and the quad carries only
+157 uA per side, where gm_n + gm_p is 6.9 mS and the loop gain on the coil's
+R_p of about 179 ohm is 0.61 (operating point at slow, code 111).
+
+The quad's width sets the static current once the stack meets the supply.
+Operating points at slow with the widths scaled gave these static loop gains
+on 179 ohm, and short runs at typical, code 000, gave the added capacitance
+from the frequency shift:
+
+==================== ============ ================= ===================
+NMOS, PMOS width (um) static gain  quad, differential startup t90 at slow
+==================== ============ ================= ===================
+60, 120               0.61         about 0.22 pF     no start
+240, 300              1.51         about 0.67 pF     75.9 ns
+240, 360              1.60         about 0.75 pF     59.2 ns
+300, 360              1.73         about 0.83 pF     45.9 ns
+==================== ============ ================= ===================
+
+The quad is now NMOS 240 um and PMOS 300 um, the widest that stays inside
+the 0.7 pF budget, and the fixed MIM pair shrank from 30.75 um to 28.15 um
+squares to bring code 011 back to about 1807 MHz. It carries 348 uA per
+side at the static point at slow, and its static gain is 1.51 on the coil's
+R_p alone and 1.40 once the quad's own g_ds is counted, short of the plan's
+1.5 with the g_ds in; the startup run at slow starts all the same. A forward-biased PMOS well, the plan's fallback, moved the static
+gain only from 0.61 to 0.86 at a well bias of 0.65 V with the first quad,
+and it would forward-bias the sources when the tail rises to vdd while
+disabled, so it was not taken. Runs: scratch operating points and startup
+decks at slow built from the sign-off decks with the quad widths as
+parameters, which were not kept.
+
+Slow drift of the frequency after start
+---------------------------------------
+
+With the wider quad the running tail sits about 0.13 V below its static
+value, and when the quad starts the fall couples a step of about -2.5 mV
+onto pg through MT's gate capacitance (scratch band run at typical, -20 C,
+code 000, 150 ns). The filter removes it over several hundred ns, and since
+the frequency moves by about 170 ppm per mV of pg (through the tail current
+and the quad's swing-dependent capacitance) the period crept by about 8 ppm
+per 10 ns. The settling check of the band, pushing and spur windows (20 ppm)
+then failed by a hair at code 000 (20.4 to 23.2 ppm). The benches now seed pg
+as they seed the common mode: a 20 ns run at code 000 gives the step, and the
+measured runs start with pg that much above the running pbias, so that pg
+lands on its settled value once the quad has started. Pushing takes that
+short run at each supply, since the step depends on the static tail voltage.
+The drift is real after every enable; the controller's ready must wait for
+it, and the frequency's settling after enable is a figure for the model and
+the datasheet.
+
+Supply pushing through MT's output conductance
+----------------------------------------------
+
+After the quad grew, the pushing bench at typical read 33.7 MHz/V at code
+000 between 1.08 and 1.14 V, against the limit of 25 MHz/V. A scratch run
+with MT replaced by an ideal 2.4 mA source read 2.5 MHz/V over the same
+step, so nearly all of it came through the tail current. With V_SG of MT
+held by the filter, MT's current rose from 2.278 mA to 2.355 mA as its V_SD
+went from 0.279 V to 0.332 V (1.3 mS, about 680 ohm), because at V_SG =
+0.72 V MT had about as much overdrive as V_SD at the low supply, and the
+frequency falls by about 26 MHz per mA of tail current at code 000 (the
+quad's capacitance grows with the swing). Attempts, each a scratch pushing
+run at typical and code 000 from the sign-off deck:
+
+============================ ==================== ========================
+MT (and MD, MPN, MPV scaled) MT's conductance     pushing, 1.08 to 1.14 V
+============================ ==================== ========================
+250 um at 0.5 um             1.3 mS               33.7 MHz/V
+500 um at 1 um               not recorded         30.7 MHz/V
+500 um at 0.5 um             0.86 mS              about 22 MHz/V
+1000 um at 0.5 um            0.73 mS              about 19 MHz/V
+============================ ==================== ========================
+
+The last two pushing figures are the conductance times 26 MHz/mA. MT is
+now 500 um at 0.5 um, with MD, MPN and MPV doubled so that the ratios stay;
+the sign-off pushing bench at typical then reads 23.6 MHz/V at code 000
+between 1.08 and 1.14 V and 4.9 to 17.9 MHz/V elsewhere
+(``signoff sim ... pushing --corner tt``, 2026-12-24). 1000 um would gain
+little more and doubles MT's gate capacitance again, which doubles the
+step on pg at start. The stretch figure of 10 MHz/V needs a tail current
+that does not follow V_SD, which a cascode can't give within the headroom
+at slow; it is open in signoff/pending.

@@ -107,7 +107,13 @@ and the test or run in this project that covers it. No limit was eased.
 
 The reviewers also found these sound: power at typical near 4.7 mW against
 7.2 mW, the spur arithmetic (63 MHz/V of dynamic pushing gives -50 dBc), the
-current-limited swing of about 0.5 V, the filter time constant across corners,
+current-limited swing of about 0.5 V,
 11 dB of room for the phase-noise stretch below the tank limit, the quad's
 junctions staying reverse biased, the absence of any self-bias loop that could
 latch, and monotonic codes from identical units.
+
+The reviewers also judged the plan's filter time constant of 29 to 42 ns
+across corners sound. The first-cut filter is slower, near 300 ns at typical,
+because the tail noise at 1 MHz and the start-up step on MT's gate asked for a
+larger C_F (doc/design_notes.rst); its settling at power-up is not yet run
+at slow or fast.

@@ -16,14 +16,14 @@ C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RI w=1e-6 l=2e-6 model=rppd body=vss s
 C {lab_pin.sym} 100 -330 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} 100 -270 0 1 {name=l2 lab=pbias}
 T {RI: rppd 1u x 2u, about 0.6 kohm. The pin reaches the diode through it, so ibias and pbias stay separate nets.} 150 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=MD l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -300 0 0 {name=MD l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -330 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 500 -300 0 0 {name=l4 lab=pbias}
 C {lab_pin.sym} 540 -270 0 1 {name=l5 lab=pbias}
 C {lab_pin.sym} 540 -300 0 1 {name=l6 lab=vdd}
-T {MD: 5u at 0.5u, one finger of MT in vtc_tail,
+T {MD: 2 x 5u at 0.5u, the same fingers as MT in vtc_tail,
 so the tail mirror ratio is exactly 50.} 570 -255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -300 0 0 {name=MPN l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 -300 0 0 {name=MPN l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -330 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 920 -300 0 0 {name=l8 lab=pbias}
 C {lab_pin.sym} 960 -270 0 1 {name=l9 lab=nbias}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 120 -10 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 120 -40 0 1 {name=l18 lab=vss}
 T {MNPD: pulls nbias to vss while en is low,
 so the buffer draws nothing. pbias stays up.} 150 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -40 0 0 {name=MPV l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -40 0 0 {name=MPV l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -70 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 500 -40 0 0 {name=l20 lab=pbias}
 C {lab_pin.sym} 540 -10 0 1 {name=l21 lab=vb}
