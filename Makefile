@@ -19,7 +19,7 @@ build/netlists/%.spice: xschem/%.sch
 
 band: netlists
 	signoff sim signoff/veltankclock.toml band --corner tt
-	@cat spec/table.md
+	@cat build/signoff/veltankclock/spec/table.md
 
 test:
 	tclsh tests/all.tcl

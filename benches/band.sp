@@ -49,7 +49,7 @@ foreach b2 0 1
       alterparam c1 = $b1
       alterparam c2 = $b2
       reset
-      tran 2p 60n 0 2p
+      tran 2p 62n 0 2p
       let outp = v(xdut.outp)
       let outn = v(xdut.outn)
       let clk = v(clk)

@@ -53,9 +53,9 @@ foreach millivolts 1080 1140 1200 1260 1320
   set pg_static = $&pg_static
   alterparam ic_pg = $pg_static
   reset
-  tran $&tstep 20n 0 $&tstep
-  meas tran pg_running avg v(xdut.xtail.pg) from=14n to=20n > /dev/null
-  meas tran pbias_running avg v(xdut.pbias) from=14n to=20n > /dev/null
+  tran $&tstep 16n 0 $&tstep
+  meas tran pg_running avg v(xdut.xtail.pg) from=11n to=16n > /dev/null
+  meas tran pbias_running avg v(xdut.pbias) from=11n to=16n > /dev/null
   let pg_seed = pbias_running + $pg_static - pg_running
   alterparam ic_pg = $&pg_seed
   destroy all
@@ -66,7 +66,7 @@ foreach millivolts 1080 1140 1200 1260 1320
     alterparam c2 = $code
     reset
 
-    tran $&tstep 60n 0 $&tstep
+    tran $&tstep 62n 0 $&tstep
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     write pushing_c{$code}{$code}{$code}_v{$millivolts}.raw outp outn

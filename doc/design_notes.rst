@@ -150,7 +150,9 @@ the 0.7 pF budget, and the fixed MIM pair shrank from 30.75 um to 28.15 um
 squares to bring code 011 back to about 1807 MHz. It carries 348 uA per
 side at the static point at slow, and its static gain is 1.51 on the coil's
 R_p alone and 1.40 once the quad's own g_ds is counted, short of the plan's
-1.5 with the g_ds in; the startup run at slow starts all the same. A forward-biased PMOS well, the plan's fallback, moved the static
+1.5 with the g_ds in; the startup run at slow starts all the same, and
+with the wider MT of the note on pushing it reads t90 = 36.2 ns (sign-off run of
+2026-12-24). A forward-biased PMOS well, the plan's fallback, moved the static
 gain only from 0.61 to 0.86 at a well bias of 0.65 V with the first quad,
 and it would forward-bias the sources when the tail rises to vdd while
 disabled, so it was not taken. Runs: scratch operating points and startup
@@ -168,10 +170,17 @@ the frequency moves by about 170 ppm per mV of pg (through the tail current
 and the quad's swing-dependent capacitance) the period crept by about 8 ppm
 per 10 ns. The settling check of the band, pushing and spur windows (20 ppm)
 then failed by a hair at code 000 (20.4 to 23.2 ppm). The benches now seed pg
-as they seed the common mode: a 20 ns run at code 000 gives the step, and the
-measured runs start with pg that much above the running pbias, so that pg
-lands on its settled value once the quad has started. Pushing takes that
-short run at each supply, since the step depends on the static tail voltage.
+as they seed the common mode. After the 20 ns run that gives the running
+common mode, a second short run starts from that common mode with pg at its
+static value and gives the step, and the measured runs start with pg that
+much above the running pbias, so that pg lands on its settled value once
+the quad has started. A first try took the step from the common-mode run
+itself, where the start also carries the common-mode step, and overshot by
+nearly a factor of two (the period then drifted the other way, 22 ppm at
+typical and -20 C). Pushing takes the second run at each supply (16 ns),
+since the step depends on the static tail voltage; band and spur take it
+once per deck and code (20 ns).
+
 The drift is real after every enable; the controller's ready must wait for
 it, and the frequency's settling after enable is a figure for the model and
 the datasheet.
@@ -208,3 +217,51 @@ little more and doubles MT's gate capacitance again, which doubles the
 step on pg at start. The stretch figure of 10 MHz/V needs a tail current
 that does not follow V_SD, which a cascode can't give within the headroom
 at slow; it is open in signoff/pending.
+
+Time step of the pushing runs
+-----------------------------
+
+``make pushing-step`` runs the pushing bench at typical with the sign-off
+step of 2 ps (build/pushing-2ps) and again with 1 ps (build/pushing-1ps).
+Run on 2026-12-24 with the present circuit:
+
+======= ======= =============== =============== =====================
+code    supply  2 ps (MHz)      1 ps (MHz)      1 ps - 2 ps (MHz)
+======= ======= =============== =============== =====================
+000     1.08 V  1945.868        1946.146        0.278
+000     1.14 V  1944.452        1944.728        0.276
+000     1.20 V  1943.378        1943.652        0.274
+000     1.26 V  1942.493        1942.767        0.274
+000     1.32 V  1941.731        1942.003        0.272
+111     1.08 V  1662.827        1663.008        0.181
+111     1.14 V  1662.371        1662.552        0.181
+111     1.20 V  1661.990        1662.170        0.180
+111     1.26 V  1661.659        1661.839        0.179
+111     1.32 V  1661.365        1661.544        0.179
+======= ======= =============== =============== =====================
+
+The step reads the frequency about 140 ppm low at code 000 and 110 ppm low
+at code 111, nearly the same at every supply, so the eight pushing figures
+of the two runs agree within 0.033 MHz/V (23.598 against 23.631 MHz/V at
+the worst interval), inside the 0.3 MHz/V the plan asks for. The 1 ps run
+took 637 s on one thread.
+
+Supply pin impedance
+--------------------
+
+At typical vtc_decap holds the supply pin under 1 ohm from 100 MHz to
+4 GHz. The decap_z bench (``signoff sim signoff/veltankclock.toml decap_z
+--corner tt``, 2026-12-24) read a largest impedance of 0.84 ohm over that
+range and 0.61 ohm at 100 MHz, with the fixture's supply (0.5 ohm and
+0.5 nH) and 3.5 pF of gate load beside the decap. The bench is not part of
+the sign-off run, because no row of the specification names its figures,
+and it has not been run at slow or fast.
+
+Windows shorter than 50 cycles
+------------------------------
+
+The band and pushing posts first measured over the last 30 ns of each run,
+which holds only 48 cycles at code 111 at slow (1603 MHz), short of the 50
+the plan asks for. The window is now 32 ns (51 cycles at 1603 MHz), the
+posts fail when it holds fewer than 50 whole cycles, and the runs grew from
+60 to 62 ns so that the window still starts 30 ns after the seed.

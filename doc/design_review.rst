@@ -70,7 +70,9 @@ and the test or run in this project that covers it. No limit was eased.
      - serious
      - vtc_decap, at least 200 pF of MOS capacitance with series resistance,
        keeps the pin under 1 ohm from 100 MHz to 4 GHz.
-     - band.vdd_ripple_mv at every corner, the spur row, the decap_z bench
+     - band.vdd_ripple_mv at every corner, the spur row, and the decap_z
+       bench, which is run with ``signoff sim`` and is not part of the
+       sign-off run
    * - 7
      - Scaling the spur ripple to a peak of 10 mV at the pin also counts the
        circuit's own ripple at the carrier, which can set the 100 MHz part to

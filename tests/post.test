@@ -92,7 +92,7 @@ set bandDuty {49.0 48.5 51.0 50.5 47.0 52.0 50.0 49.5}
 proc bandSet {name frequencies} {
     global bandDuty
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 32e-9]
+    set t [cases::grid 4e-12 34e-9]
     set omega [expr {2.0 * acos(-1.0) * 1e6}]
     foreach code {000 001 010 011 100 101 110 111} frequency $frequencies duty $bandDuty {
         set value [scan $code %b]
@@ -101,7 +101,7 @@ proc bandSet {name frequencies} {
             set level $amplitude
             if {$value == 3 && $time > 14e-9 && $time < 17e-9} {
                 set level 0.7
-            } elseif {($value == 6 && $time < 3.1e-9) || ($value == 7 && $time > 30.9e-9)} {
+            } elseif {($value == 6 && $time < 3.1e-9) || ($value == 7 && $time > 32.9e-9)} {
                 set level [expr {0.996 * $amplitude}]
             }
             expr {$level * sin($omega * $frequency * $time + 0.3)}
@@ -157,7 +157,7 @@ test "post band: a missing code fails" {
 
 test "post band: a missing vector fails" {
     set folder [cases::folder band_vector]
-    set t [cases::grid 4e-12 32e-9]
+    set t [cases::grid 4e-12 34e-9]
     lassign [tankPair $t 2e9 0.8] outp outn
     foreach code {000 001 010 011 100 101 110 111} {
         cases::write [file join $folder band_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn]
@@ -168,7 +168,7 @@ test "post band: a missing vector fails" {
 test "post band: a growing tank fails" {
     global bandFalling
     set folder [copyFolder $bandFalling band_growing band_c010.raw]
-    set t [cases::grid 4e-12 32e-9]
+    set t [cases::grid 4e-12 34e-9]
     set tank [lmap time $t value [cases::sine $t 2025e6 1.0 0.3] {expr {0.8 * (1.0 + 1e7 * $time) * $value}}]
     lassign [cases::pair $tank 0.6] outp outn
     set other [wave::raw [file join $bandFalling band_c010.raw]]
@@ -176,6 +176,18 @@ test "post band: a growing tank fails" {
     dict set other v(outn) $outn
     cases::write [file join $folder band_c010.raw] $other
     failedWith [runPost band $folder] "wave: amplitude not settled*"
+}
+
+test "post band: fewer than 50 cycles in the window fails" {
+    global bandFalling
+    set folder [copyFolder $bandFalling band_short band_c111.raw]
+    set t [cases::grid 4e-12 34e-9]
+    lassign [tankPair $t 1.5e9 0.72] outp outn
+    set other [wave::raw [file join $bandFalling band_c111.raw]]
+    dict set other v(outp) $outp
+    dict set other v(outn) $outn
+    cases::write [file join $folder band_c111.raw] $other
+    failedWith [runPost band $folder] "wave: 4? whole cycles between*at least 50 needed"
 }
 
 # Pushing
@@ -196,7 +208,7 @@ proc pushingFrequency {code millivolts} {
 proc pushingSet {name} {
     global pushingSupplies
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 32e-9]
+    set t [cases::grid 4e-12 34e-9]
     foreach code {000 111} {
         foreach millivolts $pushingSupplies {
             lassign [tankPair $t [expr {[pushingFrequency $code $millivolts] * 1e6}] 0.8] outp outn

@@ -29,7 +29,33 @@ CML-to-CMOS buffer drives the clock.
 
 ## Results
 
-RESULTS_TABLE
+Figures from build/signoff/veltankclock/spec/table.md of the CI run on a clean clone, CI_RUN_NAME. Every row runs at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, with the swing row also at 110 C) and fast (ff, 1.32 V, 110 C), except the nominal frequency and the power, which the specification sets at tt, and buffer_mc, which runs 20 mismatch seeds at tt. Every figure is from the schematic netlists with the estimated wire loads, since nothing is drawn yet. Rows with no figure belong to parts not built yet, which signoff/pending lists. The clock swing reads above 100 % because the last inverter's edges overshoot the rails (at typical, code 011, clk runs from -39 mV to 1.255 V on a 1.198 V pin).
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Frequency step between adjacent codes, falling as the code rises | at least 0, at most 60 | 50.519 | MHz | slow | met on the schematic |
+| Highest frequency of the eight codes | at least 1850 | 1893.3 | MHz | slow | met on the schematic |
+| Lowest frequency of the eight codes | at most 1750 | 1721.4 | MHz | fast | met on the schematic |
+| Largest supply pushing between neighbouring supply points from 1.08 to 1.32 V | at most 25 | 23.619 | MHz/V | tt | met on the schematic |
+| Supply pushing, stretch goal | at most 10 | 23.619 | MHz/V | tt | missed on the schematic (stretch) |
+| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, from the tank's differential zero crossings | at most -50 | -57.67 | dBc | slow | met on the schematic |
+| Tank swing, differential peak, slow process at 1.08 V | at least 0.35 | 0.6246 | V | slow temp=110 | met on the schematic |
+| Time from a 1 ns enable edge to 90% of the final amplitude | at most 300 | 36.23 | ns | slow | met on the schematic |
+| Clock duty cycle at every code | at least 45, at most 55 | 49.228 | % | tt | met on the schematic |
+| Clock duty cycle of the buffer driven by tank-like swing, 20 mismatch seeds | at least 45, at most 55 | 48.298 | % | tt sample 19 | met on the schematic |
+| Supply power at every code | at most 7.2 | 4.09 | mW | tt | met on the schematic |
+| Phase noise at 1 MHz offset, an estimate from .noise | at most -115 |  | dBc/Hz |  | not measured (stretch) |
+| Clock frequency at the nominal code 011, typical corner | at least 1750, at most 1850 | 1807.4 | MHz | tt | met on the schematic |
+| Smallest clock swing over all cycles as a share of the supply, at every code | at least 90 | 105.49 | % | fast | met on the schematic |
+| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run | at most 2 | 1.112 | % | fast | met on the schematic |
+| Model frequency against the transistors at every code | at most 1 |  | % |  | not measured |
+| Failed checks of the self-checking controller bench around the model | at most 0 |  |  |  | not measured |
+| Controller outputs that are unknown after reset, in Icarus | at most 0 |  |  |  | not measured |
+| Worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured |
+| Worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  | not measured |
+| Routing and DRC violations of the routed controller | at most 0 |  |  |  | not measured |
+| Mean source-drain voltage of the tail transistor while oscillating, slow corner | at least 150 | 207.9 | mV | slow | met on the schematic |
+| Ripple amplitude at the supply pin while running, recorded at every corner | no limit | 0.958 | mV | tt | measured on the schematic (stretch) |
 
 ## Commands
 
@@ -65,4 +91,18 @@ holds the rows not yet met with their figures and the parts not yet built.
 
 ## Bench times
 
-BENCH_TIMES
+CPU time of one corner on one thread, from the file times of each run folder.
+Band and pushing were timed on 2026-12-24 with `signoff sim` at typical while
+at most four runs shared the 8-core machine; the others are from the sign-off
+run of the same day, which ran seven at a time.
+
+| Bench | Runs at one corner | Time | Plan |
+|---|---|---|---|
+| band | eight codes, 62 ns each, after two 20 ns seed runs | BAND_TIME | 4 min |
+| pushing | codes 000 and 111 at five supplies, 62 ns each, after a 20 ns seed run and a 16 ns one per supply | PUSHING_TIME | 5 min |
+| spur | codes 000 and 111, 75 ns each, after two seed runs per code | 108 to 113 s | 4 min |
+| startup | code 111, 420 ns | 98 to 110 s | 5 min |
+| buffer_mc | one mismatch seed | 10 to 12 s | 20 s |
+| tailnoise | .noise at three offsets | 1 s | 30 s |
+
+CI_TIME
