@@ -18,18 +18,19 @@ CML-to-CMOS buffer drives the clock.
                  └──nbias────────────────────────────────────────► vtc_buf ──► clk (50 fF)
 ```
 
-| Port | Direction | Description |
-|---|---|---|
-| vdd | supply | 1.2 V nominal, 1.08 to 1.32 V |
-| vss | ground | |
-| ibias | input | 50 uA reference current drawn out of the pin |
-| en | input | high runs the oscillator |
-| d0, d1, d2 | input | band code, the frequency falls as the code rises |
-| clk | output | CMOS clock into 50 fF, low while en is low or ibias is absent |
-
 ## Results
 
-Figures from build/signoff/veltankclock/spec/table.md of the CI run on a clean clone, CI_RUN_NAME. Every row runs at tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, with the swing row also at 110 C) and fast (ff, 1.32 V, 110 C), except the nominal frequency and the power, which the specification sets at tt, and buffer_mc, which runs 20 mismatch seeds at tt. Every figure is from the schematic netlists with the estimated wire loads, since nothing is drawn yet. Rows with no figure belong to parts not built yet, which signoff/pending lists. The clock swing reads above 100 % because the last inverter's edges overshoot the rails (at typical, code 011, clk runs from -39 mV to 1.255 V on a 1.198 V pin).
+Figures from build/signoff/veltankclock/spec/table.md of the CI run of
+2026-12-24 on a clean clone of main (`.ci/run` with an empty HOME, which ran
+`signoff run signoff/veltankclock.toml` to SIGNOFF OPEN). Every row runs at tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, with the swing row also at 110 C) and
+fast (ff, 1.32 V, 110 C), except the nominal frequency and the power, which
+the specification sets at tt, and buffer_mc, which runs 20 mismatch seeds at
+tt. Every figure is from the schematic netlists with the estimated wire loads,
+since nothing is drawn yet. Rows with no figure belong to parts not built yet,
+which signoff/pending lists. The clock swing reads above 100 % because the
+last inverter's edges overshoot the rails (at typical, code 011, clk runs from
+-39 mV to 1.255 V on a 1.198 V pin).
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -77,6 +78,17 @@ at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which
 holds the rows not yet met with their figures and the parts not yet built.
 
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| vss | ground | |
+| ibias | input | 50 uA reference current drawn out of the pin |
+| en | input | high runs the oscillator |
+| d0, d1, d2 | input | band code, the frequency falls as the code rises |
+| clk | output | CMOS clock into 50 fF, low while en is low or ibias is absent |
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -91,18 +103,29 @@ holds the rows not yet met with their figures and the parts not yet built.
 
 ## Bench times
 
-CPU time of one corner on one thread, from the file times of each run folder.
-Band and pushing were timed on 2026-12-24 with `signoff sim` at typical while
-at most four runs shared the 8-core machine; the others are from the sign-off
-run of the same day, which ran seven at a time.
+CPU time of one corner on one thread. Band and pushing at typical were timed
+with ngspice alone on the deck that `signoff run` wrote, two runs sharing
+the 8-core machine; the rest are wall times of each run folder in the
+sign-off run, which runs eight at a time.
 
 | Bench | Runs at one corner | Time | Plan |
 |---|---|---|---|
-| band | eight codes, 62 ns each, after two 20 ns seed runs | BAND_TIME | 4 min |
-| pushing | codes 000 and 111 at five supplies, 62 ns each, after a 20 ns seed run and a 16 ns one per supply | PUSHING_TIME | 5 min |
-| spur | codes 000 and 111, 75 ns each, after two seed runs per code | 108 to 113 s | 4 min |
-| startup | code 111, 420 ns | 98 to 110 s | 5 min |
-| buffer_mc | one mismatch seed | 10 to 12 s | 20 s |
+| band | eight codes, 62 ns each, after two 20 ns seed runs | 264 s | 4 min |
+| pushing | codes 000 and 111 at five supplies, 62 ns each, after a 20 ns seed run and a 16 ns one per supply | 344 s | 5 min |
+| spur | codes 000 and 111, 75 ns each, after two seed runs per code | 124 to 132 s | 4 min |
+| startup | code 111, 420 ns | 99 to 112 s | 5 min |
+| buffer_mc | one mismatch seed | 11 to 13 s | 20 s |
 | tailnoise | .noise at three offsets | 1 s | 30 s |
 
-CI_TIME
+Band and pushing are over the plan's budget, by 10 % and 15 %. The 2 ps step
+sets their cost, and the seed runs that put MT's gate and the tank's common
+mode at their running values (doc/design_notes.rst) add 40 ns to band and
+100 ns to pushing. A run with reltol = 1e-3 in place of 1e-4 gave the same
+band to 0.01 MHz in 238 s, but the tighter tolerance stays until the
+benches have been tried with it at every corner.
+
+## CI time
+
+The CI run that made the results took 501 s (8.4 min) on the 8-core
+machine from a clean clone: building the netlists, the tests and the whole
+sign-off run, which took most of it. The limit is 30 min.
