@@ -5,8 +5,11 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 CELLS := vtc_core vtc_tail vtc_bias vtc_bank vtc_buf vtc_decap vtc_coil
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN := $(patsubst build/layout/%.gds,%,$(LAYOUTS))
 
-.PHONY: all netlists band test signoff check tailnoise-sweep pushing-step clean
+.PHONY: all netlists layout rules merged band test signoff check tailnoise-sweep pushing-step clean
 
 all: netlists
 
@@ -16,6 +19,30 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Each script writes its GDS and its own cells, named after it, into build/layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $@ $(@D)/$*.mag $(@D)/$*_*.mag
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1
+	@test -s $@ || { tail -n 20 $(@D)/$*.magic.log; exit 1; }
+	klayout -b -r layout/rppd_extblock.py -rd gds=$@
+
+# The drawn core reads its three cells from their Magic files
+build/layout/vtc_tank.gds: build/layout/vtc_core.gds build/layout/vtc_tail.gds build/layout/vtc_bank.gds
+
+# Own measurement of LU.b and the wide-metal spacing rules
+rules: layout
+	tclsh tools/rules.tcl $(LAYOUTS)
+
+# Drawn cells as signoff simulates them, with parallel fingers merged. Run before signoff run.
+merged: layout netlists
+	signoff extract -D core_netlist= -D tail_netlist= -D bank_netlist= -D tank_netlist= signoff/veltankclock_core.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+		tclsh tools/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 band: netlists
 	signoff sim signoff/veltankclock.toml band --corner tt
@@ -27,14 +54,30 @@ test:
 signoff: netlists
 	signoff run signoff/veltankclock.toml
 
-# Sign-off first, so the test summary is the last line; a failed sign-off
-# still lets the tests run and then fails the target.
-check: netlists
+# Sign-off of both configurations and our own rule check first, so the test
+# summary is the last line; a failed step still lets the rest run and then
+# fails the target.
+check: netlists merged
 	@signoff run signoff/veltankclock.toml | tee build/check-signoff.log; \
 	verdict=$$(tail -n 1 build/check-signoff.log); \
+	signoff run signoff/veltankclock_core.toml | tee build/check-core.log; \
+	core=$$(tail -n 1 build/check-core.log); \
+	tclsh tools/rules.tcl $(LAYOUTS); rules=$$?; \
 	set -o pipefail; tclsh tests/all.tcl | tee build/check-tests.log; tests=$$?; \
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac; \
+	for line in "$$verdict" "$$core"; do \
+		case "$$line" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac; \
+	done; \
+	[ $$rules -eq 0 ] || exit 1; \
 	exit $$tests
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; the table in doc/design_notes.rst comes from this run
+CROSSING_CORNERS := ff_low,ss_pbcs,ff_pwcs,tt_pbcs,tt_pwcs
+CROSSING_BENCHES := pushing startup bankstep dutyloop decap_z
+
+crossings: netlists
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
+	@cat build/crossings/spec/table.md
 
 tailnoise-sweep: netlists
 	signoff sim signoff/veltankclock.toml tailnoise_sweep --corner tt

@@ -20,7 +20,7 @@ vinn inn_drive 0 dc 0.45 sin(0.45 -0.175 1.8g)
 rinp inp_drive inp 100
 rinn inn_drive inn 100
 
-xbias vdd 0 ibias en pbias nbias vb vtc_bias
+xbias vdd 0 ibias en pbias nbias vb settle vtc_bias
 xdut vdd 0 inp inn nbias en clk vtc_buf
 
 * wire estimate and clock load

@@ -16,11 +16,11 @@ veltankclock pushing: frequency against supply at codes 000 and 111
 * filter takes hundreds of ns to remove. pg is seeded so that it lands on its
 * settled value, pbias, once that step has happened.
 .param ic_pg=0.5
-.ic v(xdut.xtail.pg)={ic_pg}
+.ic v(xdut.xtank.xtail.pg)={ic_pg}
 
 .control
 set filetype=binary
-save v(xdut.outp) v(xdut.outn) v(xdut.xtail.pg) v(xdut.pbias)
+save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail.pg) v(xdut.pbias)
 
 * common mode from the static point, then the running common mode from a
 * short run at code 000 and 1.2 V, so each run starts with no common-mode step
@@ -29,7 +29,7 @@ reset
 op
 let cm = v(xdut.outp)
 alterparam ic_cm = $&cm
-let pg_static = v(xdut.xtail.pg)
+let pg_static = v(xdut.xtank.xtail.pg)
 set pg_static = $&pg_static
 alterparam ic_pg = $pg_static
 reset
@@ -49,12 +49,12 @@ foreach millivolts 1080 1140 1200 1260 1320
   alterparam c2 = 0
   reset
   op
-  let pg_static = v(xdut.xtail.pg)
+  let pg_static = v(xdut.xtank.xtail.pg)
   set pg_static = $&pg_static
   alterparam ic_pg = $pg_static
   reset
   tran $&tstep 16n 0 $&tstep
-  meas tran pg_running avg v(xdut.xtail.pg) from=11n to=16n > /dev/null
+  meas tran pg_running avg v(xdut.xtank.xtail.pg) from=11n to=16n > /dev/null
   meas tran pbias_running avg v(xdut.pbias) from=11n to=16n > /dev/null
   let pg_seed = pbias_running + $pg_static - pg_running
   alterparam ic_pg = $&pg_seed

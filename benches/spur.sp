@@ -12,11 +12,11 @@ veltankclock spur: phase modulation from 10 mV of 100 MHz ripple on the supply p
 * filter takes hundreds of ns to remove. pg is seeded so that it lands on its
 * settled value, pbias, once that step has happened.
 .param ic_pg=0.5
-.ic v(xdut.xtail.pg)={ic_pg}
+.ic v(xdut.xtank.xtail.pg)={ic_pg}
 
 .control
 set filetype=binary
-save v(xdut.outp) v(xdut.outn) v(vdd) v(xdut.xtail.pg) v(xdut.pbias)
+save v(xdut.outp) v(xdut.outn) v(vdd) v(xdut.xtank.xtail.pg) v(xdut.pbias)
 
 foreach code 0 1
   alterparam c0 = $code
@@ -32,7 +32,7 @@ foreach code 0 1
   op
   let cm = v(xdut.outp)
   alterparam ic_cm = $&cm
-  let pg_static = v(xdut.xtail.pg)
+  let pg_static = v(xdut.xtank.xtail.pg)
   set pg_static = $&pg_static
   alterparam ic_pg = $pg_static
   reset
@@ -45,7 +45,7 @@ foreach code 0 1
   * a second short run from that common mode gives the step on pg
   reset
   tran 2p 20n 0 2p
-  meas tran pg_running avg v(xdut.xtail.pg) from=14n to=20n > /dev/null
+  meas tran pg_running avg v(xdut.xtank.xtail.pg) from=14n to=20n > /dev/null
   meas tran pbias_running avg v(xdut.pbias) from=14n to=20n > /dev/null
   let pg_seed = pbias_running + $pg_static - pg_running
   alterparam ic_pg = $&pg_seed

@@ -1,36 +1,42 @@
-# startup: time from the enable edge to 90 % of the final tank amplitude
+# startup: amplitude and frequency after the enable edge, codes 000 and 111
 source [file join [file dirname [info script]] .. tools wave.tcl]
+
+# The frequency 300 ns after the edge is read over the 20 ns before that
+# point, and the settled frequency over the last 40 ns of the run, once the
+# last 80 ns have been checked for settling.
+set settleTime 300e-9
+set settleWindow 20e-9
+set finalWindow 40e-9
+set steadyWindow 80e-9
 
 wave::run {
     set folder [wave::folder $argv]
-    lassign [wave::load [file join $folder startup.raw] time outp outn en] t outp outn en
-    set tank [wave::subtract $outp $outn]
+    foreach code {000 111} {
+        lassign [wave::load [file join $folder startup_c$code.raw] time outp outn en] t outp outn en
+        set tank [wave::subtract $outp $outn]
 
-    lassign [wave::range $t $en] low high
-    set edges [wave::crossings $t $en -level [expr {($low + $high) / 2.0}] -edge rising]
-    if {[llength $edges] != 1} {
-        error "[llength $edges] rising enable edges, exactly one expected"
-    }
-    set enable [lindex $edges 0]
-
-    set envelope [wave::envelope $t $tank -from $enable -minimum 1]
-    set times [dict get $envelope times]
-    set amplitudes [dict get $envelope amplitudes]
-    lassign [wave::window $t 100e-9] from to
-    set final {}
-    foreach time $times amplitude $amplitudes {
-        if {$time >= $from} {
-            lappend final $amplitude
+        if {[catch {wave::startup $t $tank $en} growth]} {
+            error "code $code: $growth"
         }
-    }
-    if {[llength $final] < 50} {
-        error "[llength $final] cycles in the last 100 ns, at least 50 expected"
-    }
-    set level [expr {[tcl::mathop::+ {*}$final] / [llength $final]}]
-    set spread [expr {[tcl::mathfunc::max {*}$final] - [tcl::mathfunc::min {*}$final]}]
-    set reached [wave::reach $times $amplitudes [expr {0.9 * $level}]]
+        set enable [dict get $growth enable]
+        set level [dict get $growth level]
 
-    wave::note [format "enable at %.3f ns, final amplitude %.4f V" [expr {$enable * 1e9}] $level]
-    wave::figure t90_ns [expr {($reached - $enable) * 1e9}] {%.2f}
-    wave::figure envelope_pp_pct [expr {100.0 * $spread / $level}]
+        # frequency
+        lassign [wave::window $t $steadyWindow] from to
+        wave::settled $t $tank -from $from -to $to
+        lassign [wave::window $t $finalWindow] from to
+        set stop [expr {$enable + $settleTime}]
+        if {$stop > $from} {
+            error "code $code: the run ends [wave::Time [expr {$to - $stop}]] after the settling point, too short for a settled reference"
+        }
+        set settled [wave::frequency $t $tank -from $from -to $to]
+        set early [wave::frequency $t $tank -from [expr {$stop - $settleWindow}] -to $stop]
+        set error [expr {1e6 * abs($early - $settled) / $settled}]
+
+        wave::note [format "code %s: enable at %.3f ns, final amplitude %.4f V, %.3f MHz settled, %.3f MHz at 300 ns" \
+            $code [expr {$enable * 1e9}] $level [expr {$settled / 1e6}] [expr {$early / 1e6}]]
+        wave::figure t90_ns [expr {[dict get $growth t90] * 1e9}] {%.2f}
+        wave::figure envelope_pp_pct [expr {100.0 * [dict get $growth spread] / $level}]
+        wave::figure frequency_error_ppm $error {%.1f}
+    }
 }

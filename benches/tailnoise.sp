@@ -9,8 +9,8 @@ ven en 0 dc {vdd}
 
 * The coil shorts the tank at DC and the tail noise enters in common mode, so
 * the quad's drains share one node here.
-xbias vdd 0 ibias en pbias nbias vb vtc_bias
-xtail vdd 0 pbias tail_source vtc_tail
+xbias vdd 0 ibias en pbias nbias vb settle vtc_bias
+xtail vdd 0 pbias tail_source settle vtc_tail
 vsense tail_source tail dc 0
 xcore tank tank tail en 0 vtc_core
 cwire_tail tail 0 10f

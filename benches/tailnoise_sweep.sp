@@ -10,10 +10,10 @@ rib ibias 0 1meg
 cib ibias 0 100f
 ven en 0 dc {vdd}
 
-xbias vdd 0 ibias en pbias nbias vb vtc_bias
+xbias vdd 0 ibias en pbias nbias vb settle vtc_bias
 xrf pbias pg 0 rppd w=0.5u l={rf_length} b=0
 xcf pg vdd cap_cmim w={cf_side} l={cf_side}
-xmt tail_source pg vdd vdd sg13_lv_pmos w=500u l=0.5u ng=100
+xmt tail_source pg vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
 xct tail_source 0 cap_cmim w={ct_side} l={ct_side}
 vsense tail_source tail dc 0
 xcore tank tank tail en 0 vtc_core

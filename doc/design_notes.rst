@@ -265,3 +265,140 @@ which holds only 48 cycles at code 111 at slow (1603 MHz), short of the 50
 the plan asks for. The window is now 32 ns (51 cycles at 1603 MHz), the
 posts fail when it holds fewer than 50 whole cycles, and the runs grew from
 60 to 62 ns so that the window still starts 30 ns after the seed.
+
+Pushing at the crossings: tail current lowered to 2.0 mA
+--------------------------------------------------------
+
+The pushing bench run with the passives crossed against the transistors read,
+at code 000 between 1.08 and 1.14 V, 31.0 MHz/V at tt with res and cap at bcs
+and 43.9 MHz/V at ss, -20 C with them at bcs. Scratch runs of the whole
+oscillator at code 000 (90 ns from a 10 mV seed, deck built from the netlists
+with the tail replaced by an ideal current source) showed why. At 2.3 mA the
+tank swung 0.84 to 0.89 V differential peak, near its voltage limit, and the
+frequency fell by about 25 MHz per mA at typical. At ss with bcs passives it
+changed by nothing between 0.77 and 0.9 mA but by 20 MHz per mA between 1.5
+and 2.0 mA, so the quad's large-signal capacitance grows once the swing nears
+the rails. At the same time MT sat at 0.18 V of V_SD at 1.08 V, close to
+triode, so its current followed the supply.
+
+A lower tail current helps twice: the tank stays current limited, and the tail
+node sits lower, which leaves MT deeper in saturation. Scratch runs with the
+real tail at code 000 (1.08 and 1.14 V, the same deck) gave:
+
+=========================== ========= ============== =================
+MT and MD (fingers of 5 um) tail      ss, bcs (MHz/V) tt, bcs (MHz/V)
+=========================== ========= ============== =================
+100 and 2 (ratio 50)        2.3 mA    46             24
+100 and 3 (ratio 33)        1.7 mA    1.5            3.8
+100 and 4 (ratio 25)        1.3 mA    0.2            2.3
+160 and 4 (ratio 40)        2.0 mA    2.2            6.4
+=========================== ========= ============== =================
+
+The lowest currents cost swing: at 1.7 mA code 111 at slow swung 0.437 V,
+against the 0.35 V of the swing row, and MT kept only 0.17 V of V_SD there.
+We took MT at 120 fingers (600 um) and MD at 3 fingers, a ratio of 40 and
+2.0 mA, which swung 0.54 to 0.57 V at code 111 at slow (-20 and 110 C) with
+0.21 V across MT. MPN and MPV scaled with MD. The scratch runs above carry the
+pg step at their start, so their pushing figures are rough. The pushing bench
+itself read, at code 000 between 1.08 and 1.14 V:
+
+============================================ ==================
+run                                          worst pushing
+============================================ ==================
+``signoff sim ... pushing --corner tt``      10.7 MHz/V
+``... --corner slow``                        8.5 MHz/V
+``signoff sim signoff/crossings.toml ...``
+``--corner ss_pbcs``                         16.1 MHz/V
+``--corner ff_low`` (ff, 1.08 V, 110 C)      11.1 MHz/V
+============================================ ==================
+
+The ff_low run reached the bench's 20-minute limit under load with nine of its
+ten runs written, and its figure was read from those nine raw files with the
+post script's own measurement. What remains, 8 to 16 MHz/V over every
+interval, is MT's channel-length modulation in saturation, so the stretch goal
+of 10 MHz/V is still missed at tt and at the crossings. Tail current noise at
+typical is unchanged (572, 156 and 15.0 pA/rtHz at 100 kHz, 1 MHz and
+3.6 GHz from the tailnoise bench, against 626, 152 and 16.0 before).
+
+Settling pulse on the tail filter
+---------------------------------
+
+While disabled MT sits in triode with the tail at vdd, and at enable its
+channel charge lands on C_F. In an enable run at code 000 without seeds
+(scratch deck through the fixture, 900 ns, tt) pg stepped 19 mV below pbias
+and still sat 8.5 mV below it at 300 ns, so the frequency was 3300 to 4500 ppm
+low for most of the run. A smaller C_F would settle faster but move the noise
+corner, which the tail noise at 1 MHz needs where it is.
+
+vtc_bias now makes a settling pulse. MPD, a fifteenth of MD (3.3 uA), charges
+CD (about 0.9 pF) from the moment en rises, and settle stays high until CD
+crosses the next inverter's threshold, about 150 ns. While settle is high a
+small switch in vtc_tail (MSN and MSP, 4 um each) joins pg to pbias, whose
+diode holds it at about 2 kohm, so the step is gone within the pulse, and
+then the filter takes over. While en is low MNR empties CD, so the pulse is
+rearmed at every enable, and at power-up with en high it also speeds the
+first charge of pg.
+
+Scratch enable runs (500 ns, codes 000 and 111) read pg within 1 mV of pbias
+when the pulse ends, and the frequency 300 ns after enable at code 111 within
+16 ppm of its settled value at tt, 5 ppm at slow and 29 ppm at fast. Code 000
+still drifted by about 700 ppm at 300 ns, from the bank's bias (see the bank
+note). The startup bench now runs codes 000 and 111 to 520 ns without any pg
+seed and prints frequency_error_ppm, the frequency over the 20 ns before the
+point 300 ns after the enable edge against the last 40 ns of the run, which
+the project's own row startup_settling holds at 200 ppm.
+
+Bank switch nodes after enable and code changes
+-----------------------------------------------
+
+An enable run at code 000 without seeds (scratch deck through the fixture,
+900 ns, tt) showed vb falling from 0.60 to 0.33 V at enable and the off units'
+switch nodes reaching -0.38 V at the tank's negative peaks for about 550 ns.
+The tank floats up while the foot switch is open, and at enable its common mode
+drops to about 0.45 V. The drop couples through every off unit's MIM into its
+switch nodes, whose only way back was the 25 kohm resistors from a vb that a
+5 uA diode held. With the nodes below 0 V the off switches and their junctions
+conducted at every negative peak, and the frequency was 3300 ppm low 300 ns
+after enable.
+
+The bank now works the other way round. While disabled vb sits at vdd (its
+diode MNV returns through MNVS, which en turns on) and every unit is off,
+because each code bit is ANDed with en before its driver, so all switch nodes
+wait at vdd. At enable the common-mode drop brings them down near vb, which now
+carries 50 uA into a 1 pF MIM. When a bit turns off, an RC of about 5 ns delays
+its switch gate while two followers per unit (MUA, MUB, from vdd) lift the
+switch nodes to vdd less a threshold, so the tank's swing cannot take them
+below 0 V the moment the switch opens, and the window stays open until the gate
+is below about 0.3 V so that the followers also take the switch's channel
+charge. On units sit at 50 to 85 mV instead of 0 V (MNU from vdd into MN3),
+which keeps the switch's ripple of about 10 mV above 0 V. The fixed MIM pair
+grew from 28.15 to 28.5 um to bring code 011 back near 1800 MHz.
+
+Failures on the way, each in a scratch run at slow or tt: pulling the feed to
+vdd forward-biased MP3's drain into its vb n-well, so the nodes are lifted
+directly instead; closing the window as the gate fell let the switch's channel
+charge drop the nodes by 0.16 V, so the window waits for the gate; followers at
+minimum length stopped at 0.53 V at slow, so they are 0.5 um long; drawing the
+on level from vb sagged vb to 0.28 V at code 111, so MNU draws from vdd; and a
+first cut without the en gate still took the on units' nodes of code 111 to
+-0.47 V at enable at fast, with 1.79 V from gate to source, above the
+1.65 V rating of the SG13G2 Process Specification, because those units
+were on while disabled.
+
+The bankstep bench reads the lowest switch-node voltage and the time for every
+node to come back within 50 mV of its running level after an enable edge at
+code 000 and after steps 000 to 111 and 111 to 000. With the en gate in place
+(``signoff sim ... bankstep``): tt 0.054 V and 53.4 ns, slow 0.034 V and
+54.0 ns. Scratch enable runs at code 111 (250 ns) gave a lowest node of
+0.076 V at fast and 0.055 V at tt, and at most 1.24 V from a switch gate to its
+nodes.
+
+A code step still costs amplitude. At 000 to 111 the four units of d2 close
+while their nodes sit near vb, and at 1.08 V the switch can't turn fully on
+until the feed resistors have pulled the nodes down, so for some 10 ns it sits
+near the on-resistance that draws the most power from the tank. The tank's
+amplitude fell from 0.74 to 0.016 V for about 30 ns at slow and to 0.31 V at
+tt before it recovered (bankstep runs above). Pulling the nodes down at
+turn-on would take them below 0 V in the same way that the repair above
+removed, so the design accepts the dip: a code change is a restart for the
+clock's user, and the controller drops ready around it.

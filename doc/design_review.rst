@@ -107,6 +107,7 @@ and the test or run in this project that covers it. No limit was eased.
      - R_p includes them and the gain budget of 2.5 holds after them.
      - startup row at slow
 
+
 The reviewers also found these sound: power at typical near 4.7 mW against
 7.2 mW, the spur arithmetic (63 MHz/V of dynamic pushing gives -50 dBc), the
 current-limited swing of about 0.5 V,
@@ -119,3 +120,69 @@ across corners sound. The first-cut filter is slower, near 300 ns at typical,
 because the tail noise at 1 MHz and the start-up step on MT's gate asked for a
 larger C_F (doc/design_notes.rst); its settling at power-up is not yet run
 at slow or fast.
+
+Review of the first circuit
+---------------------------
+
+The first circuit met every transistor row at tt, slow and fast on the
+schematic. Its waveforms were then read, and short runs were made at the
+crossings of the specification's ranges: an enable run at code 000 without
+seeds to 600 ns at tt, at ff with 1.08 V and 110 C and at the fast corner,
+the pushing deck with the passives crossed against the transistors, and the
+buffer deck with the duty loop's error pair switched off. These are the
+faults that the benches hid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Pushing at code 000 between 1.08 and 1.14 V read 31.0 MHz/V at tt
+       with res and cap at bcs and 43.9 MHz/V at ss, -20 C with them at bcs.
+       At 2.3 mA the tank sat near its voltage limit and MT near triode at
+       1.08 V, and the frequency fell by about 26 MHz per mA of tail current.
+     - serious
+     - Tail current lowered to 2.0 mA (mirror ratio 40, MT 600 um), which
+       keeps the tank current limited and MT saturated at 1.08 V.
+     - pushing row at every corner, the crossings table in
+       doc/design_notes.rst
+   * - 12
+     - After enable at code 000 vb fell from 0.60 to 0.33 V and the off
+       units' switch nodes reached -0.38 V for about 550 ns, so the off
+       switches conducted at every negative peak and the frequency was
+       3300 ppm low 300 ns after enable.
+     - serious
+     - See the bank note in doc/design_notes.rst.
+     - the bankstep bench (switch_min_v, switch_settle_ns) at every corner,
+       the startup bench at codes 000 and 111
+   * - 13
+     - At every enable MT's channel charge stepped pg by about 19 mV, which
+       the filter took more than 600 ns to remove. The frequency was
+       4000 ppm low 300 ns after enable at code 000 and 520 ppm at code 111.
+     - serious
+     - A settling pulse of about 150 ns after enable joins pg to pbias
+       through a small switch, then the filter takes over with its noise
+       corner unchanged.
+     - startup.frequency_error_ppm at codes 000 and 111 at every corner,
+       from runs without a pg seed
+   * - 14
+     - With en high and a still tank the duty loop relaxed clk near 55 MHz,
+       and once the tank started the first high pulse was about 3.8 ns and
+       the duty came within 55 % only after 15 ns.
+     - serious
+     - See the buffer note in doc/design_notes.rst.
+     - early_edges and runt_pulses from enable and from power-up at every
+       corner
+   * - 15
+     - The duty loop is a feedback amplifier whose stability was not shown.
+       Without it the duty read 55.6 % at slow and 39.9 to 52.2 % over 20
+       mismatch seeds, so it has to stay.
+     - serious
+     - The loop stays, and its step response is measured.
+     - duty_loop_stability (dutyloop.overshoot_pct at most 20 %) at every
+       corner

@@ -2,14 +2,12 @@
 
 .subckt vtc_top vdd vss ibias en d0 d1 d2 clk
 
-* tank
-xcore outp outn tail en vss vtc_core
+* tank: the drawn quad, tail and bank, and the coil
+xtank outp outn tail en d0 d1 d2 vb pbias settle vdd vss vtc_tank
 xcoil outp outn vtc_coil
-xbank outp outn d0 d1 d2 vb vdd vss vtc_bank
 
-* tail source and bias
-xtail vdd vss pbias tail vtc_tail
-xbias vdd vss ibias en pbias nbias vb vtc_bias
+* bias
+xbias vdd vss ibias en pbias nbias vb settle vtc_bias
 
 * clock output
 xbuf vdd vss outp outn nbias en clk vtc_buf
@@ -20,9 +18,9 @@ xdecap vdd vss vtc_decap
 * estimated wire loads
 cwire_outp outp vss 40f
 cwire_outn outn vss 40f
-cwire_tail tail vss 10f
 cwire_pbias pbias vss 5f
 cwire_nbias nbias vss 5f
 cwire_vb vb vss 5f
+cwire_settle settle vss 5f
 
 .ends vtc_top

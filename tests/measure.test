@@ -286,3 +286,46 @@ test "measure: settling needs twelve cycles" {
     set t [cases::grid 2e-12 7e-9]
     fails {wave::settled $t [growing $t 0.0]} "11 whole cycles*at least 12 needed"
 }
+
+# Start-up
+
+# en rises through its mid level at 10.5 ns. The tank ramps linearly from
+# there to 0.5 V over 20 ns, so it reaches 90 % after 18 ns, and a 2 % dip
+# lies in the final 100 ns.
+proc startupCase {{edges 1} {stop 160e-9}} {
+    set t [cases::grid 5e-12 $stop]
+    set tank [lmap time $t value [cases::sine $t 1.8e9 1.0 0.3] {
+        set share [expr {min(1.0, max(1e-4, ($time - 10.5e-9) / 20e-9))}]
+        if {$time > 100e-9 && $time < 110e-9} {
+            set share 0.98
+        }
+        expr {0.5 * $share * $value}
+    }]
+    set en [lmap time $t {
+        set level [expr {min(1.0, max(0.0, ($time - 10e-9) / 1e-9))}]
+        if {$edges > 1 && $time > 60e-9} {
+            set level [expr {$time < 61e-9 ? 0.0 : 1.0}]
+        }
+        expr {1.2 * $level}
+    }]
+    list $t $tank $en
+}
+
+test "measure: start-up of a known ramp" {
+    lassign [startupCase] t tank en
+    set growth [wave::startup $t $tank $en]
+    near [dict get $growth enable] 10.5e-9 1e-12 enable
+    near [dict get $growth t90] 18e-9 0.05e-9 t90
+    near [dict get $growth spread] 0.01 2e-4 spread
+    near [dict get $growth level] 0.499 3e-4 level
+}
+
+test "measure: start-up needs exactly one enable edge" {
+    lassign [startupCase 2] t tank en
+    fails {wave::startup $t $tank $en} "2 rising enable edges, exactly one expected"
+}
+
+test "measure: start-up needs enough cycles in the final window" {
+    lassign [startupCase] t tank en
+    fails {wave::startup $t $tank $en -final 20e-9} "36 cycles in the final 20.000 ns, at least 50 expected"
+}

@@ -292,20 +292,23 @@ test "post spur: a run that stops before the fit window closes fails" {
 # Startup
 
 # The enable edge is at 20.5 ns at mid level. The tank amplitude ramps from
-# there to 0.8 V in 10 ns, so it reaches 90 % 9 ns after the edge, and from
-# 50 ns it carries 1 % of amplitude modulation at 10 MHz.
-proc startupSet {name {edges 1}} {
-    set folder [cases::folder $name]
-    set t [cases::grid 5e-12 150e-9]
-    set omega [expr {2.0 * acos(-1.0) * 1.8e9}]
-    set omegaM [expr {2.0 * acos(-1.0) * 10e6}]
-    set tank [lmap time $t {
-        set share [expr {min(1.0, max(1e-3, ($time - 20.5e-9) / 10e-9))}]
+# there to its final value, so it reaches 90 % at nine tenths of the ramp, and
+# from 50 ns it carries amplitude modulation at 12.5 MHz. The frequency sits
+# low by a known share until 330 ns and at 1.8 GHz after, so the window that
+# ends 300 ns after the edge reads exactly that share.
+proc startupFile {folder code amplitude ramp modulation offset {stop 420e-9} {edges 1} {late 330e-9}} {
+    set t [cases::grid 10e-12 $stop]
+    set pi [expr {acos(-1.0)}]
+    set omegaM [expr {2.0 * $pi * 12.5e6}]
+    set tank {}
+    foreach time $t {
+        set share [expr {min(1.0, max(1e-3, ($time - 20.5e-9) / $ramp))}]
         if {$time > 50e-9} {
-            set share [expr {$share * (1.0 + 0.01 * sin($omegaM * ($time - 50e-9)))}]
+            set share [expr {$share * (1.0 + $modulation * sin($omegaM * ($time - 50e-9)))}]
         }
-        expr {0.8 * $share * sin($omega * $time + 0.3)}
-    }]
+        set cycles [expr {1.8e9 * $time - 1.8e9 * $offset * min($time, $late)}]
+        lappend tank [expr {$amplitude * $share * sin(2.0 * $pi * $cycles + 0.3)}]
+    }
     lassign [cases::pair $tank 0.45] outp outn
     set en [lmap time $t {
         set level [expr {min(1.0, max(0.0, ($time - 20e-9) / 1e-9))}]
@@ -314,26 +317,60 @@ proc startupSet {name {edges 1}} {
         }
         expr {1.2 * $level}
     }]
-    cases::write [file join $folder startup.raw] [dict create time $t v(outp) $outp v(outn) $outn v(en) $en]
+    set clk [lrepeat [llength $t] 0.0]
+    cases::write [file join $folder startup_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn v(en) $en v(clk) $clk]
+}
+
+proc startupSet {name args} {
+    set folder [cases::folder $name]
+    startupFile $folder 000 0.8 10e-9 0.01 150e-6 {*}$args
+    startupFile $folder 111 0.6 20e-9 0.005 300e-6
     return $folder
 }
 
 set startupFolder [startupSet startup]
 
-test "post startup: start-up time and envelope ripple of a known ramp" {
+test "post startup: start-up time, envelope ripple and frequency error of known runs" {
     global startupFolder
     set result [runPost startup $startupFolder]
     succeeded $result
-    nearAll [figures $result t90_ns] 9.0 0.02 t90_ns
-    nearAll [figures $result envelope_pp_pct] 2.0 0.06 envelope_pp_pct
+    nearAll [figures $result t90_ns] {9.0 18.0} 0.05 t90_ns
+    nearAll [figures $result envelope_pp_pct] {2.0 1.0} 0.1 envelope_pp_pct
+    nearAll [figures $result frequency_error_ppm] {150.0 300.0} 3.0 frequency_error_ppm
 }
 
 test "post startup: two enable edges fail" {
-    failedWith [runPost startup [startupSet startup_twice 2]] "wave: 2 rising enable edges, exactly one expected"
+    failedWith [runPost startup [startupSet startup_twice 420e-9 2]] "wave: code 000: 2 rising enable edges, exactly one expected"
+}
+
+test "post startup: a run too short for a settled reference fails" {
+    failedWith [runPost startup [startupSet startup_short 355e-9 1 200e-9]] "wave: code 000: the run ends * after the settling point, too short*"
+}
+
+test "post startup: a frequency still moving at the end fails" {
+    failedWith [runPost startup [startupSet startup_drifting 420e-9 1 380e-9]] "wave: period not settled*"
 }
 
 test "post startup: a missing file fails" {
-    failedWith [runPost startup [cases::folder startup_missing]] "wave: no raw file *startup.raw"
+    set folder [cases::folder startup_missing]
+    startupFile $folder 000 0.8 10e-9 0.01 150e-6
+    failedWith [runPost startup $folder] "wave: no raw file *startup_c111.raw"
+}
+
+# Start-up of one mismatch sample
+
+test "post startup_mc: start-up time and envelope ripple of a known run" {
+    set folder [cases::folder startup_mc]
+    startupFile $folder 000 0.8 10e-9 0.01 150e-6 250e-9
+    file rename [file join $folder startup_c000.raw] [file join $folder startup_mc.raw]
+    set result [runPost startup_mc $folder]
+    succeeded $result
+    nearAll [figures $result t90_ns] 9.0 0.05 t90_ns
+    nearAll [figures $result envelope_pp_pct] 2.0 0.1 envelope_pp_pct
+}
+
+test "post startup_mc: a missing file fails" {
+    failedWith [runPost startup_mc [cases::folder startup_mc_missing]] "wave: no raw file *startup_mc.raw"
 }
 
 # Buffer mismatch

@@ -470,6 +470,38 @@ proc wave::reach {times values threshold} {
     expr {$before + ($threshold - $low) * ($after - $before) / ($high - $low)}
 }
 
+# Start-up of a differential tank signal after the one rising edge of en:
+# the edge time, the mean amplitude over the final window, its peak-to-peak
+# spread, and the time from the edge until the amplitude reaches 90 % of
+# that mean and stays there
+proc wave::startup {t x en args} {
+    set options [Options {-final 100e-9 -minimum 50} $args]
+    lassign [range $t $en] low high
+    set edges [crossings $t $en -level [expr {($low + $high) / 2.0}] -edge rising]
+    if {[llength $edges] != 1} {
+        error "[llength $edges] rising enable edges, exactly one expected"
+    }
+    set enable [lindex $edges 0]
+
+    set envelope [envelope $t $x -from $enable -minimum 1]
+    set times [dict get $envelope times]
+    set amplitudes [dict get $envelope amplitudes]
+    lassign [window $t [dict get $options -final]] from to
+    set final {}
+    foreach time $times amplitude $amplitudes {
+        if {$time >= $from} {
+            lappend final $amplitude
+        }
+    }
+    if {[llength $final] < [dict get $options -minimum]} {
+        error "[llength $final] cycles in the final [Time [dict get $options -final]], at least [dict get $options -minimum] expected"
+    }
+    set level [expr {[tcl::mathop::+ {*}$final] / [llength $final]}]
+    set spread [expr {[tcl::mathfunc::max {*}$final] - [tcl::mathfunc::min {*}$final]}]
+    set reached [reach $times $amplitudes [expr {0.9 * $level}]]
+    dict create enable $enable level $level spread $spread t90 [expr {$reached - $enable}]
+}
+
 # Least squares
 
 # Solve a small linear system by Gaussian elimination with partial pivoting
