@@ -84,8 +84,8 @@ tailnoise-sweep: netlists
 
 # Pushing at typical with the sign-off step and with half of it
 pushing-step: netlists
-	signoff sim signoff/veltankclock.toml pushing --corner tt --out build/pushing-2ps
-	signoff sim signoff/veltankclock.toml pushing --corner tt --at tstep=1p --out build/pushing-1ps
+	signoff sim signoff/veltankclock.toml pushing --corner tt --out build/pushing-4ps
+	signoff sim signoff/veltankclock.toml pushing --corner tt --at tstep=2p --out build/pushing-2ps
 
 clean:
 	rm -rf build spec

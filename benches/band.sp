@@ -3,41 +3,59 @@ veltankclock band: frequency, swing, duty and power at every code
 .include ../netlist/vtc_top.sp
 .include fixture.sp
 
-* differential seed of 10 mV about the tank's common mode
-.param ic_cm=0.45
+* maximum step, 6 ps in every sign-off run, which reads the frequency about
+* 0.14 % low (doc/design_notes.rst, time step)
+.param tstep=6p
+.csparam tstep={tstep}
+
+* differential seed of 10 mV about the tank's common mode, and a charge
+* kick of 2 pC at the start of every run, about 90 % of the running amplitude
+* on the tank's capacitance, so each run skips the growth. A voltage seed that
+* large would leave a DC current of tenths of an amp in the coil.
+.param ic_cm=0.45 kick_q=2p
 .ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
+ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
+
+* Inner nets go by their names in the extracted core, on which every
+* sign-off run simulates, so a run on the schematic netlists does not find them.
 
 * MT's gate at its running value: the tail falls when the quad starts and
 * couples a step of a few mV onto pg through MT's gate capacitance, which the
 * filter takes hundreds of ns to remove. pg is seeded so that it lands on its
 * settled value, pbias, once that step has happened.
 .param ic_pg=0.5
-.ic v(xdut.xtank.xtail.pg)={ic_pg}
+.ic v(xdut.xtank.xtail_pg)={ic_pg}
+
+* the buffer's release latches set and the duty averages at mid-supply, as
+* they are a hundred cycles after the tank starts; the startup and powerup
+* benches run the release itself
+.ic v(xdut.xbuf.activity)=0 v(xdut.xbuf.duty_p)={vdd/2} v(xdut.xbuf.duty_n)={vdd/2}
+.ic v(xdut.xbuf.q1_b)=0 v(xdut.xbuf.q2_b)=0 v(xdut.xbuf.q3_b)=0 v(xdut.xbuf.q4_b)=0 v(xdut.xbuf.q5_b)=0
 
 .control
 set filetype=binary
-save v(xdut.outp) v(xdut.outn) v(clk) v(vdd) v(xdut.tail) vsup#branch v(xdut.xtank.xtail.pg) v(xdut.pbias)
+save v(xdut.outp) v(xdut.outn) v(clk) v(vdd) v(xdut.tail) vsup#branch v(xdut.xtank.xtail_pg) v(xdut.pbias)
 
 * common mode from the static point, then the running common mode from a
 * short run at the first code, so each run starts with no common-mode step
 op
 let cm = v(xdut.outp)
 alterparam ic_cm = $&cm
-let pg_static = v(xdut.xtank.xtail.pg)
+let pg_static = v(xdut.xtank.xtail_pg)
 set pg_static = $&pg_static
 alterparam ic_pg = $pg_static
 reset
-tran 2p 20n 0 2p
+tran $&tstep 10n 0 $&tstep
 let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-meas tran running_cm avg tank_cm from=12n to=20n > /dev/null
+meas tran running_cm avg tank_cm from=6n to=10n > /dev/null
 alterparam ic_cm = $&running_cm
 destroy all
 
 * a second short run from that common mode gives the step on pg
 reset
-tran 2p 20n 0 2p
-meas tran pg_running avg v(xdut.xtank.xtail.pg) from=14n to=20n > /dev/null
-meas tran pbias_running avg v(xdut.pbias) from=14n to=20n > /dev/null
+tran $&tstep 10n 0 $&tstep
+meas tran pg_running avg v(xdut.xtank.xtail_pg) from=6n to=10n > /dev/null
+meas tran pbias_running avg v(xdut.pbias) from=6n to=10n > /dev/null
 let pg_seed = pbias_running + $pg_static - pg_running
 alterparam ic_pg = $&pg_seed
 destroy all
@@ -49,7 +67,7 @@ foreach b2 0 1
       alterparam c1 = $b1
       alterparam c2 = $b2
       reset
-      tran 2p 62n 0 2p
+      tran $&tstep 40n 0 $&tstep
       let outp = v(xdut.outp)
       let outn = v(xdut.outn)
       let clk = v(clk)

@@ -14,12 +14,16 @@ ikick xdut.outn xdut.outp pulse(0 1.365u {kick_time} 10p 10p 90p 1)
 * runs at least 130 ns past its event, so that a node settling in 100 ns still
 * shows 20 ns of its running level before the next event. The last one runs
 * 150 ns, because at slow vb's own time constant stretches the tail.
+
+* Inner nets go by their names in the extracted core, on which every
+* sign-off run simulates, so a run on the schematic netlists does not find them.
+
 .control
 set filetype=binary
 save v(en) v(d2) v(xdut.outp) v(xdut.outn) v(xdut.vb)
-+ v(xdut.xtank.xbank.a1) v(xdut.xtank.xbank.b1) v(xdut.xtank.xbank.a2) v(xdut.xtank.xbank.b2) v(xdut.xtank.xbank.a3) v(xdut.xtank.xbank.b3)
-+ v(xdut.xtank.xbank.a4) v(xdut.xtank.xbank.b4) v(xdut.xtank.xbank.a5) v(xdut.xtank.xbank.b5) v(xdut.xtank.xbank.a6) v(xdut.xtank.xbank.b6)
-+ v(xdut.xtank.xbank.a7) v(xdut.xtank.xbank.b7)
++ v(xdut.xtank.xbank_a1) v(xdut.xtank.xbank_b1) v(xdut.xtank.xbank_a2) v(xdut.xtank.xbank_b2) v(xdut.xtank.xbank_a3) v(xdut.xtank.xbank_b3)
++ v(xdut.xtank.xbank_a4) v(xdut.xtank.xbank_b4) v(xdut.xtank.xbank_a5) v(xdut.xtank.xbank_b5) v(xdut.xtank.xbank_a6) v(xdut.xtank.xbank_b6)
++ v(xdut.xtank.xbank_a7) v(xdut.xtank.xbank_b7)
 
 * enable at code 000, then a step to 111
 alterparam c0 = 0
@@ -35,20 +39,20 @@ let d2 = v(d2)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let vb = v(xdut.vb)
-let a1 = v(xdut.xtank.xbank.a1)
-let b1 = v(xdut.xtank.xbank.b1)
-let a2 = v(xdut.xtank.xbank.a2)
-let b2 = v(xdut.xtank.xbank.b2)
-let a3 = v(xdut.xtank.xbank.a3)
-let b3 = v(xdut.xtank.xbank.b3)
-let a4 = v(xdut.xtank.xbank.a4)
-let b4 = v(xdut.xtank.xbank.b4)
-let a5 = v(xdut.xtank.xbank.a5)
-let b5 = v(xdut.xtank.xbank.b5)
-let a6 = v(xdut.xtank.xbank.a6)
-let b6 = v(xdut.xtank.xbank.b6)
-let a7 = v(xdut.xtank.xbank.a7)
-let b7 = v(xdut.xtank.xbank.b7)
+let a1 = v(xdut.xtank.xbank_a1)
+let b1 = v(xdut.xtank.xbank_b1)
+let a2 = v(xdut.xtank.xbank_a2)
+let b2 = v(xdut.xtank.xbank_b2)
+let a3 = v(xdut.xtank.xbank_a3)
+let b3 = v(xdut.xtank.xbank_b3)
+let a4 = v(xdut.xtank.xbank_a4)
+let b4 = v(xdut.xtank.xbank_b4)
+let a5 = v(xdut.xtank.xbank_a5)
+let b5 = v(xdut.xtank.xbank_b5)
+let a6 = v(xdut.xtank.xbank_a6)
+let b6 = v(xdut.xtank.xbank_b6)
+let a7 = v(xdut.xtank.xbank_a7)
+let b7 = v(xdut.xtank.xbank_b7)
 write bankstep_up.raw en d2 outp outn vb a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7
 destroy all
 
@@ -70,19 +74,19 @@ let d2 = v(d2)
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let vb = v(xdut.vb)
-let a1 = v(xdut.xtank.xbank.a1)
-let b1 = v(xdut.xtank.xbank.b1)
-let a2 = v(xdut.xtank.xbank.a2)
-let b2 = v(xdut.xtank.xbank.b2)
-let a3 = v(xdut.xtank.xbank.a3)
-let b3 = v(xdut.xtank.xbank.b3)
-let a4 = v(xdut.xtank.xbank.a4)
-let b4 = v(xdut.xtank.xbank.b4)
-let a5 = v(xdut.xtank.xbank.a5)
-let b5 = v(xdut.xtank.xbank.b5)
-let a6 = v(xdut.xtank.xbank.a6)
-let b6 = v(xdut.xtank.xbank.b6)
-let a7 = v(xdut.xtank.xbank.a7)
-let b7 = v(xdut.xtank.xbank.b7)
+let a1 = v(xdut.xtank.xbank_a1)
+let b1 = v(xdut.xtank.xbank_b1)
+let a2 = v(xdut.xtank.xbank_a2)
+let b2 = v(xdut.xtank.xbank_b2)
+let a3 = v(xdut.xtank.xbank_a3)
+let b3 = v(xdut.xtank.xbank_b3)
+let a4 = v(xdut.xtank.xbank_a4)
+let b4 = v(xdut.xtank.xbank_b4)
+let a5 = v(xdut.xtank.xbank_a5)
+let b5 = v(xdut.xtank.xbank_b5)
+let a6 = v(xdut.xtank.xbank_a6)
+let b6 = v(xdut.xtank.xbank_b6)
+let a7 = v(xdut.xtank.xbank_a7)
+let b7 = v(xdut.xtank.xbank_b7)
 write bankstep_down.raw en d2 outp outn vb a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7
 .endc

@@ -23,6 +23,12 @@ rinn inn_drive inn 100
 xbias vdd 0 ibias en pbias nbias vb settle vtc_bias
 xdut vdd 0 inp inn nbias en clk vtc_buf
 
+* the buffer's release latches set and the duty averages at mid-supply, as
+* they are a hundred cycles after the drive starts; the startup and powerup
+* benches run the release itself
+.ic v(xdut.activity)=0 v(xdut.duty_p)={vdd/2} v(xdut.duty_n)={vdd/2}
+.ic v(xdut.q1_b)=0 v(xdut.q2_b)=0 v(xdut.q3_b)=0 v(xdut.q4_b)=0 v(xdut.q5_b)=0
+
 * wire estimate and clock load
 cwire_nbias nbias 0 5f
 cclk clk 0 50f

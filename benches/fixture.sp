@@ -1,7 +1,7 @@
 * whole-circuit fixture: supply, bias sink, logic drivers and clock load around vtc_top
 
 .param vsupply={vdd} ripple=0 ripple_delay=0
-.param en_start=1 en_time=1n en_rise=50p
+.param en_start=1 en_time=1n en_rise=50p en_final=1
 .param ibias_start=1 ibias_time=1n ibias_rise=1n
 .param c0=0 c1=0 c2=0
 .param step0={c0} step1={c1} step2={c2} step_time=1 step_rise=50p
@@ -17,7 +17,7 @@ rib ibias 0 1meg
 cib ibias 0 100f
 
 * logic inputs
-ven en_drive 0 pwl(0 {vsupply*en_start} {en_time} {vsupply*en_start} {en_time+en_rise} {vsupply})
+ven en_drive 0 pwl(0 {vsupply*en_start} {en_time} {vsupply*en_start} {en_time+en_rise} {vsupply*en_final})
 ren en_drive en 200
 vd0 d0_drive 0 pwl(0 {vsupply*c0} {step_time} {vsupply*c0} {step_time+step_rise} {vsupply*step0})
 rd0 d0_drive d0 200

@@ -3,24 +3,31 @@ veltankclock pushing: frequency against supply at codes 000 and 111
 .include ../netlist/vtc_top.sp
 .include fixture.sp
 
-* maximum step, 2 ps in every sign-off run (1 ps only for the step check)
-.param tstep=2p
+* maximum step, 4 ps in every sign-off run (2 ps only for the step check)
+.param tstep=4p
 .csparam tstep={tstep}
 
-* differential seed of 10 mV about the tank's common mode
-.param ic_cm=0.45
+* differential seed of 10 mV about the tank's common mode, and a charge
+* kick of 2 pC at the start of every run, about 90 % of the running amplitude
+* on the tank's capacitance, so each run skips the growth. A voltage seed that
+* large would leave a DC current of tenths of an amp in the coil.
+.param ic_cm=0.45 kick_q=2p
 .ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
+ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
+
+* Inner nets go by their names in the extracted core, on which every
+* sign-off run simulates, so a run on the schematic netlists does not find them.
 
 * MT's gate at its running value: the tail falls when the quad starts and
 * couples a step of a few mV onto pg through MT's gate capacitance, which the
 * filter takes hundreds of ns to remove. pg is seeded so that it lands on its
 * settled value, pbias, once that step has happened.
 .param ic_pg=0.5
-.ic v(xdut.xtank.xtail.pg)={ic_pg}
+.ic v(xdut.xtank.xtail_pg)={ic_pg}
 
 .control
 set filetype=binary
-save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail.pg) v(xdut.pbias)
+save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail_pg) v(xdut.pbias)
 
 * common mode from the static point, then the running common mode from a
 * short run at code 000 and 1.2 V, so each run starts with no common-mode step
@@ -29,13 +36,13 @@ reset
 op
 let cm = v(xdut.outp)
 alterparam ic_cm = $&cm
-let pg_static = v(xdut.xtank.xtail.pg)
+let pg_static = v(xdut.xtank.xtail_pg)
 set pg_static = $&pg_static
 alterparam ic_pg = $pg_static
 reset
-tran $&tstep 20n 0 $&tstep
+tran $&tstep 10n 0 $&tstep
 let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-meas tran running_cm avg tank_cm from=12n to=20n > /dev/null
+meas tran running_cm avg tank_cm from=6n to=10n > /dev/null
 alterparam ic_cm = $&running_cm
 destroy all
 
@@ -49,13 +56,13 @@ foreach millivolts 1080 1140 1200 1260 1320
   alterparam c2 = 0
   reset
   op
-  let pg_static = v(xdut.xtank.xtail.pg)
+  let pg_static = v(xdut.xtank.xtail_pg)
   set pg_static = $&pg_static
   alterparam ic_pg = $pg_static
   reset
-  tran $&tstep 16n 0 $&tstep
-  meas tran pg_running avg v(xdut.xtank.xtail.pg) from=11n to=16n > /dev/null
-  meas tran pbias_running avg v(xdut.pbias) from=11n to=16n > /dev/null
+  tran $&tstep 10n 0 $&tstep
+  meas tran pg_running avg v(xdut.xtank.xtail_pg) from=6n to=10n > /dev/null
+  meas tran pbias_running avg v(xdut.pbias) from=6n to=10n > /dev/null
   let pg_seed = pbias_running + $pg_static - pg_running
   alterparam ic_pg = $&pg_seed
   destroy all
@@ -66,7 +73,7 @@ foreach millivolts 1080 1140 1200 1260 1320
     alterparam c2 = $code
     reset
 
-    tran $&tstep 62n 0 $&tstep
+    tran $&tstep 40n 0 $&tstep
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     write pushing_c{$code}{$code}{$code}_v{$millivolts}.raw outp outn

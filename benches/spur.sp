@@ -3,22 +3,36 @@ veltankclock spur: phase modulation from 10 mV of 100 MHz ripple on the supply p
 .include ../netlist/vtc_top.sp
 .include fixture.sp
 
-* differential seed of 10 mV about the tank's common mode
-.param ic_cm=0.45
+* maximum step, 4 ps in every sign-off run (doc/design_notes.rst, time step)
+.param tstep=4p
+.csparam tstep={tstep}
+
+* differential seed of 10 mV about the tank's common mode, and a charge
+* kick of 2 pC at the start of every run, about 90 % of the running amplitude
+* on the tank's capacitance, so each run skips the growth. A voltage seed that
+* large would leave a DC current of tenths of an amp in the coil.
+.param ic_cm=0.45 kick_q=2p
 .ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
+ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
+
+* Inner nets go by their names in the extracted core, on which every
+* sign-off run simulates, so a run on the schematic netlists does not find them.
 
 * MT's gate at its running value: the tail falls when the quad starts and
 * couples a step of a few mV onto pg through MT's gate capacitance, which the
 * filter takes hundreds of ns to remove. pg is seeded so that it lands on its
 * settled value, pbias, once that step has happened.
 .param ic_pg=0.5
-.ic v(xdut.xtank.xtail.pg)={ic_pg}
+.ic v(xdut.xtank.xtail_pg)={ic_pg}
 
 .control
 set filetype=binary
-save v(xdut.outp) v(xdut.outn) v(vdd) v(xdut.xtank.xtail.pg) v(xdut.pbias)
+save v(xdut.outp) v(xdut.outn) v(vdd) v(xdut.xtank.xtail_pg) v(xdut.pbias)
 
-foreach code 0 1
+* Code 000 alone: its quad is the largest share of the tank's capacitance,
+* and the pushing bench reads it pushing four to ten times more than 111 at
+* every corner, so its spur is the larger one.
+foreach code 0
   alterparam c0 = $code
   alterparam c1 = $code
   alterparam c2 = $code
@@ -32,21 +46,21 @@ foreach code 0 1
   op
   let cm = v(xdut.outp)
   alterparam ic_cm = $&cm
-  let pg_static = v(xdut.xtank.xtail.pg)
+  let pg_static = v(xdut.xtank.xtail_pg)
   set pg_static = $&pg_static
   alterparam ic_pg = $pg_static
   reset
-  tran 2p 20n 0 2p
+  tran $&tstep 10n 0 $&tstep
   let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-  meas tran running_cm avg tank_cm from=12n to=20n > /dev/null
+  meas tran running_cm avg tank_cm from=6n to=10n > /dev/null
   alterparam ic_cm = $&running_cm
   destroy all
 
   * a second short run from that common mode gives the step on pg
   reset
-  tran 2p 20n 0 2p
-  meas tran pg_running avg v(xdut.xtank.xtail.pg) from=14n to=20n > /dev/null
-  meas tran pbias_running avg v(xdut.pbias) from=14n to=20n > /dev/null
+  tran $&tstep 10n 0 $&tstep
+  meas tran pg_running avg v(xdut.xtank.xtail_pg) from=6n to=10n > /dev/null
+  meas tran pbias_running avg v(xdut.pbias) from=6n to=10n > /dev/null
   let pg_seed = pbias_running + $pg_static - pg_running
   alterparam ic_pg = $&pg_seed
   destroy all
@@ -57,10 +71,10 @@ foreach code 0 1
   let amplitude = 0.01/mag(v(vdd))
   echo source ripple for code $code: $&amplitude V
   alterparam ripple = $&amplitude
-  alterparam ripple_delay = 40n
+  alterparam ripple_delay = 25n
   reset
 
-  tran 2p 75n 0 2p
+  tran $&tstep 60n 0 $&tstep
   let outp = v(xdut.outp)
   let outn = v(xdut.outn)
   let vdd = v(vdd)

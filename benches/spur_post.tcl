@@ -1,14 +1,14 @@
 # spur: phase modulation of the tank crossings by 100 MHz supply ripple
 source [file join [file dirname [info script]] .. tools wave.tcl]
 
-# The ripple starts at 40 ns, so we check settling just before it and fit the
+# The ripple starts at 25 ns, so we check settling just before it and fit the
 # last three ripple periods, which leaves the supply network 5 ns to respond.
-set settleWindow {15e-9 40e-9}
-set fitWindow {45e-9 75e-9}
+set settleWindow {8e-9 25e-9}
+set fitWindow {30e-9 60e-9}
 
 wave::run {
     set folder [wave::folder $argv]
-    foreach code {000 111} {
+    foreach code {000} {
         lassign [wave::load [file join $folder spur_c$code.raw] time outp outn vdd] t outp outn vdd
         set tank [wave::subtract $outp $outn]
         lassign $settleWindow from to

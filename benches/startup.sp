@@ -1,4 +1,4 @@
-veltankclock startup: enable edge at 20 ns, codes 000 and 111, run until the frequency has settled
+veltankclock startup: enable edge at 20 ns, codes 000 and 111, run until the frequency has settled and clk has released
 
 .include ../netlist/vtc_top.sp
 .include fixture.sp
@@ -14,7 +14,7 @@ ikick xdut.outn xdut.outp pulse(0 {kick/100p} 20.5n 10p 10p 90p 1)
 
 .control
 set filetype=binary
-save v(xdut.outp) v(xdut.outn) v(en) v(clk)
+save v(xdut.outp) v(xdut.outn) v(en) v(clk) v(vdd)
 foreach code 0 1
   alterparam c0 = $code
   alterparam c1 = $code
@@ -30,7 +30,8 @@ foreach code 0 1
   let outn = v(xdut.outn)
   let en = v(en)
   let clk = v(clk)
-  write startup_c{$code}{$code}{$code}.raw outp outn en clk
+  let vdd = v(vdd)
+  write startup_c{$code}{$code}{$code}.raw outp outn en clk vdd
   destroy all
 end
 .endc

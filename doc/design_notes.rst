@@ -316,7 +316,10 @@ The ff_low run reached the bench's 20-minute limit under load with nine of its
 ten runs written, and its figure was read from those nine raw files with the
 post script's own measurement. What remains, 8 to 16 MHz/V over every
 interval, is MT's channel-length modulation in saturation, so the stretch goal
-of 10 MHz/V is still missed at tt and at the crossings. Tail current noise at
+of 10 MHz/V is still missed at tt and at the crossings. One attempt at
+the stretch doubled MT to 1200 um at 1 um, for twice the output resistance:
+ss_pbcs read 12.9 MHz/V (scratch pushing deck at code 000), at twice the gate
+capacitance and so twice the start-up step on pg, and it was not taken. Tail current noise at
 typical is unchanged (572, 156 and 15.0 pA/rtHz at 100 kHz, 1 MHz and
 3.6 GHz from the tailnoise bench, against 626, 152 and 16.0 before).
 
@@ -331,9 +334,9 @@ low for most of the run. A smaller C_F would settle faster but move the noise
 corner, which the tail noise at 1 MHz needs where it is.
 
 vtc_bias now makes a settling pulse. MPD, a fifteenth of MD (3.3 uA), charges
-CD (about 0.9 pF) from the moment en rises, and settle stays high until CD
-crosses the next inverter's threshold, about 150 ns. While settle is high a
-small switch in vtc_tail (MSN and MSP, 4 um each) joins pg to pbias, whose
+CD (about 1.2 pF) from the moment en rises, and settle stays high until CD
+crosses the next inverter's threshold, about 190 ns at tt. While settle is
+high a small switch in vtc_tail (MSN and MSP, 8 um each) joins pg to pbias, whose
 diode holds it at about 2 kohm, so the step is gone within the pulse, and
 then the filter takes over. While en is low MNR empties CD, so the pulse is
 rearmed at every enable, and at power-up with en high it also speeds the
@@ -343,7 +346,16 @@ Scratch enable runs (500 ns, codes 000 and 111) read pg within 1 mV of pbias
 when the pulse ends, and the frequency 300 ns after enable at code 111 within
 16 ppm of its settled value at tt, 5 ppm at slow and 29 ppm at fast. Code 000
 still drifted by about 700 ppm at 300 ns, from the bank's bias (see the bank
-note). The startup bench now runs codes 000 and 111 to 520 ns without any pg
+note). The first cut had CD at 0.9 pF (a 138 ns pulse) and 4 um switches. The
+startup bench at tt then failed its own settled check at code 000: the
+frequency still moved by 27.6 ppm over the last 80 ns of the run, because pg
+was left 0.3 mV from pbias when the pulse ended and the filter took it from
+there. With the pulse at 190 ns and the switches at 8 um, a scratch enable run
+at tt, code 000, read pg within 0.04 mV of pbias after the pulse and the
+frequency within 10 ppm of its final value from 190 to 270 ns. A 1.5 pF CD
+(232 ns) gained nothing more.
+
+The startup bench now runs codes 000 and 111 to 420 ns without any pg
 seed and prints frequency_error_ppm, the frequency over the 20 ns before the
 point 300 ns after the enable edge against the last 40 ns of the run, which
 the project's own row startup_settling holds at 200 ppm.
@@ -402,3 +414,135 @@ tt before it recovered (bankstep runs above). Pulling the nodes down at
 turn-on would take them below 0 V in the same way that the repair above
 removed, so the design accepts the dip: a code change is a restart for the
 clock's user, and the controller drops ready around it.
+
+Inner nets of the extracted core
+--------------------------------
+
+The first sign-off runs on the drawn core stopped in ngspice with ".ic syntax
+error" at ``.ic v(xdut.xtank.xtail.pg)``. The extracted tank is flat, so MT's
+gate is the net ``xtail_pg`` inside vtc_tank, and ``signoff sim`` passes the
+deck's inner-net names through unchanged, also with vtc_top listed as a cell
+(a trial run of the band deck, 2026-12-25). The band, pushing, spur and
+bankstep decks now name the extracted nets (``xdut.xtank.xtail_pg``,
+``xdut.xtank.xbank_a1``), which every sign-off run simulates. A run of those
+decks with ``--schematic`` does not find them; signoff/pending keeps this as
+a tool row.
+
+Start-up bench of the drawn core
+--------------------------------
+
+signoff/veltankclock_core.toml judges core_startup with its own deck,
+benches/core_startup.sp: the extracted tank with the coil, vtc_bias and
+vtc_decap, the buffer replaced by its input load (the 54 fF coupling
+capacitor in series with the pair's gate, about 26 fF per side), codes 000
+and 111, an enable edge at 20 ns and a 6 ps step to 180 ns. The whole
+circuit's start-up, with its settling and the clock release, stays in the
+startup bench of signoff/veltankclock.toml, which also runs on the extracted
+core. At tt the core bench read t90 of 5.4 and 13.2 ns (``signoff sim
+signoff/veltankclock_core.toml startup --corner tt``) in 4.5 minutes, where
+the whole-circuit deck takes about 18.
+
+Planted faults
+--------------
+
+tests/faults/quad_unit_wrong_drain.patch wires the lower left unit of each
+quad as the other device, so its drain lands on the wrong tank node; LVS
+sees one side with three units and the other with one (``signoff run
+signoff/veltankclock_core.toml --only drc,lvs,pex,faults``, caught).
+
+tests/faults/duty_average_wrong_input.patch feeds RAN, the resistor of the
+complement average, from the replica instead of replica_b, so both averages
+carry the same signal and the duty loop has nothing to correct. On a
+patched copy the buffer_mc bench read 42.9 % at the worst of its 20 seeds,
+four of them below 45 % (``signoff sim ... buffer_mc --corner tt``), against
+48.7 to 51.3 % without the patch. Two other
+slips were tried first and dropped. C_F returned to vss needs the layout's
+vdd strap, which reaches the tail through C_F's bottom plate, drawn again,
+or LVS reports vdd shorted to vss before any spur is read. The duty error
+pair's gates swapped stops clk altogether, so the dutyloop post script finds
+no cycles and the row has no figure, and under load those runs reached the
+bench's time limit, which the sign-off counts as a crash rather than a
+catch.
+
+Cost of a run and the time step
+-------------------------------
+
+With the drawn core extracted, the bank's lift followers and the buffer's
+clock release in place, one nanosecond of the whole circuit costs about five
+times what it did when the plan's CPU budget was set. Scratch runs of 12 ns at
+tt, code 011, on the extracted core (one thread each, the machine shared with
+other runs, frequency from 12 periods from 3 ns) read:
+
+================================== =========== ==============
+run                                CPU         frequency
+================================== =========== ==============
+2 ps step                          55.6 s      1818.56 MHz
+4 ps step                          35.0 s      1817.63 MHz
+6 ps step                          24.7 s      1816.08 MHz
+4 ps, reltol 1e-3                  44.0 s      1817.63 MHz
+2 ps with at most 10 ps by LTE     40.6 s      1813.44 MHz
+2 ps with at most 20 ps by LTE     34.7 s      1813.33 MHz
+================================== =========== ==============
+
+Run side by side, the 4 ps deck took 45.4 s as it stands and 18.5 s with the
+buffer replaced by 26 fF on each tank node, so the buffer is about 60 % of the
+cost, most of it the release logic, and an
+adaptive step loses 0.28 % of frequency and rejects a quarter of its steps.
+The fixed step's error grows with its square, -515 ppm at 4 ps and -1364 ppm
+at 6 ps, nearly the same at every supply, as at 2 ps (the note above). So
+pushing and spur run at 4 ps, where the error between supply points stays far
+inside the 0.3 MHz/V that the plan asks for, and band at 6 ps, whose
+frequencies read about 2.5 MHz low at 1800 MHz, less than a tenth of the
+margin at either band edge. The seed runs of band, pushing and spur last
+10 ns (the kick settles within 3 ppm by 8 ns) and every measured run 40 ns,
+8 ns of settling and a 32 ns window of more than 50 cycles.
+
+Spur runs at code 000 alone. The pushing bench reads code 000 pushing four to
+ten times more than code 111 at every corner (on the extracted core at tt,
+9.13 against 2.04 MHz/V), and the spur bench at tt on the schematic read
+-65.1 dBc at code 000 against -73.8 dBc at 111.
+
+Parallel fingers in the extracted netlists
+------------------------------------------
+
+Magic extracts a transistor drawn as n fingers as n devices. Where two
+fingers share a diffusion it gives the shared area to one of them and writes
+as = 0 or ad = 0 on the other, and the kit's model card reads a zero area as
+"not given" and fills that finger's junctions from its width. The per-finger
+netlist so carries more junction capacitance than the layout has, and read
+the frequency 2.1 % lower than the same layout with each device's fingers
+merged back into one device with ng = n and the extracted areas summed
+(tools/merge_fingers.tcl, its tests in tests/merge.test). The drawn cells
+are simulated from the merged netlists in build/merged/ (``make merged``),
+with every wire capacitance of the extraction kept.
+
+Crossings
+---------
+
+``make crossings`` runs pushing, startup, bankstep, dutyloop and decap_z at
+the crossings of the specification's ranges, on the extracted core, outside
+CI: ff_low (ff, 1.08 V, 110 C), ss_pbcs (ss, 1.08 V, -20 C, res, cap and hbt
+at bcs), ff_pwcs (ff, 1.32 V, 110 C, at wcs), tt_pbcs and tt_pwcs. Runs of
+2026-12-25 on the circuit as committed with this table:
+
+========== ===================== ================== ================= =============
+crossing   pushing (MHz/V)       switch_min_v (V)   settle (ns)       z_max (ohm)
+========== ===================== ================== ================= =============
+ff_low     9.76                  0.058              54.2              0.837
+ss_pbcs    11.57                 0.036              46.5              0.864
+ff_pwcs    5.76                  0.074              79.6              0.817
+tt_pbcs    11.46                 0.054              53.6              0.845
+tt_pwcs    5.78                  0.054              60.4              0.832
+========== ===================== ================== ================= =============
+
+Pushing is the worst interval at code 000, always the one from 1.08 to
+1.14 V, against 20 MHz/V (code 111 read at most 4.8 MHz/V). The pushing runs
+(``signoff sim signoff/crossings.toml pushing``, build/crossings_push) met
+the bench's 20-minute limit under load with seven of their ten
+files written, the supplies up to 1.26 V at code 000 and 1.20 V at code 111,
+and the figures were read from those files with the post script's own
+measurement (wave::frequency over the last 32 ns). The bench's settled check
+passed on every file but two at ss_pbcs, code 000 at 1.08 and 1.14 V, where
+the amplitude moved by 0.232 % and 0.207 % over the window against 0.2 %;
+signoff/pending lists that crossing. bankstep and decap_z ran whole
+(build/crossings_bank).

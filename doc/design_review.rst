@@ -165,7 +165,7 @@ faults that the benches hid.
        the filter took more than 600 ns to remove. The frequency was
        4000 ppm low 300 ns after enable at code 000 and 520 ppm at code 111.
      - serious
-     - A settling pulse of about 150 ns after enable joins pg to pbias
+     - A settling pulse of about 190 ns after enable joins pg to pbias
        through a small switch, then the filter takes over with its noise
        corner unchanged.
      - startup.frequency_error_ppm at codes 000 and 111 at every corner,
@@ -186,3 +186,16 @@ faults that the benches hid.
      - The loop stays, and its step response is measured.
      - duty_loop_stability (dutyloop.overshoot_pct at most 20 %) at every
        corner
+   * - 16
+     - The drawn core's extraction, the bank's lift followers and the
+       buffer's clock release made a nanosecond of the whole circuit cost
+       about five times what the plan assumed, the buffer alone 60 % of it.
+       With a 2 ps step band, pushing and spur alone would have taken most
+       of CI's 30 minutes.
+     - serious
+     - Band runs at 6 ps and pushing and spur at 4 ps, the same in every
+       run, with the step's frequency error measured; seed runs of 10 ns;
+       spur at code 000, which pushes most at every corner; the drawn core's
+       own start-up bench without the buffer.
+     - the time step note in doc/design_notes.rst, the CI time and bench
+       times in the README

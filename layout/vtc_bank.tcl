@@ -175,17 +175,15 @@ place vtc_bank_unit_cap [expr {-$cap_x}] 0
 place vtc_bank_unit_cap $cap_x 0 180
 ring sub [expr {-$ring_x}] [expr {-$ring_y}] $ring_x $ring_y
 
-# a: switch straps joined across both halves, out to CA's bottom plate
+# a: switch straps joined across both halves, out to CA's bottom plate. An
+# on unit passes about 0.9 mA rms of tank current, so each via has four cuts.
 set strap_end [expr {[strip_x 10 9] + 0.13 + $half_x}]
 set stack_x [expr {-$cap_x + $plate + 0.8}]
-both m2 [expr {$stack_x - 0.3}] $strap_inner $strap_end $strap_outer
+both m2 [expr {$stack_x - 0.5}] $strap_inner $strap_end $strap_outer
 set strap_mid [expr {($strap_inner + $strap_outer) / 2.0}]
-foreach layer {m3 m4} {
-    both $layer [expr {$stack_x - 0.3}] $strap_inner [expr {$stack_x + 0.3}] $strap_outer
-}
-both m5 [expr {-$cap_x + $plate - 0.1}] $strap_inner [expr {$stack_x + 0.35}] $strap_outer
+both m5 [expr {-$cap_x + $plate - 0.1}] $strap_inner [expr {$stack_x + 0.55}] $strap_outer
 foreach cut {via2 via3 via4} {
-    both $cut [expr {$stack_x - 0.1}] [expr {$strap_mid - 0.1}] [expr {$stack_x + 0.1}] [expr {$strap_mid + 0.1}]
+    both $cut [expr {$stack_x - 0.5}] $strap_inner [expr {$stack_x + 0.5}] $strap_outer
 }
 
 # gate: both halves' straps joined
@@ -249,7 +247,7 @@ save vtc_bank_unit
 # CFP sits under the outp bar and CFN, turned by 180 degrees, under the outn
 # bar. Each bottom plate crosses the gap between them, CFP's in the upper
 # half and CFN's in the lower, and climbs to the other's top plate.
-set fixed_cap 28.5
+set fixed_cap 29.0
 mim_cell vtc_bank_fixed_cap $fixed_cap
 set fixed_plate [expr {$fixed_cap / 2.0 + 0.6}]
 set fixed_top [expr {$fixed_cap / 2.0 - 0.2}]

@@ -13,6 +13,7 @@ set strap_inner 0.3
 set strap_outer 1.15
 set bus_inner 0.3
 set bus_outer 1.9
+set column 0.6
 
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -250,14 +251,16 @@ ring sub [expr {-$ring_ox}] $ring_ny $ring_ox $ring_oy
 set top [expr {$ring_oy + 1.0}]
 set bottom [expr {$ring_fy - 1.0}]
 
-# Source straps across each row, out to the side verticals
+# Source straps across each row, out to the side verticals. Each vertical
+# carries half the tail current, so verticals and their vias are 1.2 um wide
+# to keep Metal3 and Via2 under their current density at 110 C.
 
 foreach {yr flip half} [list $yn1 1 $ring_nx $yn2 -1 $ring_nx $yp1 1 $ring_px $yp2 -1 $ring_px] {
     set sy [lsort -real [list [expr {$yr + $strap_inner * $flip}] [expr {$yr + $strap_outer * $flip}]]]
-    rect m2 [expr {-$half - 0.3}] [lindex $sy 0] [expr {$half + 0.3}] [lindex $sy 1]
+    rect m2 [expr {-$half - $column}] [lindex $sy 0] [expr {$half + $column}] [lindex $sy 1]
     foreach side {-1 1} {
         set x [expr {$side * $half}]
-        rect via2 [expr {$x - 0.3}] [lindex $sy 0] [expr {$x + 0.3}] [lindex $sy 1]
+        rect via2 [expr {$x - $column}] [lindex $sy 0] [expr {$x + $column}] [lindex $sy 1]
         if {$half == $ring_px} {
             ring_tap $x $side {*}$sy
         }
@@ -267,11 +270,11 @@ foreach {yr flip half} [list $yn1 1 $ring_nx $yn2 -1 $ring_nx $yp1 1 $ring_px $y
 # foot: quad sources down to the foot switch drain
 
 set fd [list [expr {$foot_y + $strap_inner}] [expr {$foot_y + $strap_outer}]]
-rect m2 [expr {-$ring_nx - 0.3}] [lindex $fd 0] [expr {$ring_nx + 0.3}] [lindex $fd 1]
+rect m2 [expr {-$ring_nx - $column}] [lindex $fd 0] [expr {$ring_nx + $column}] [lindex $fd 1]
 foreach side {-1 1} {
     set x [expr {$side * $ring_nx}]
-    rect m3 [expr {$x - 0.3}] [lindex $fd 0] [expr {$x + 0.3}] [expr {$yn1 + $strap_outer}]
-    rect via2 [expr {$x - 0.3}] [lindex $fd 0] [expr {$x + 0.3}] [lindex $fd 1]
+    rect m3 [expr {$x - $column}] [lindex $fd 0] [expr {$x + $column}] [expr {$yn1 + $strap_outer}]
+    rect via2 [expr {$x - $column}] [lindex $fd 0] [expr {$x + $column}] [lindex $fd 1]
 }
 
 # vss: foot switch source to its ring
@@ -297,7 +300,7 @@ rect m3 [expr {-$en_x}] $bottom $en_x [expr {$bottom + 0.6}]
 
 foreach side {-1 1} {
     set x [expr {$side * $ring_px}]
-    rect m3 [expr {$x - 0.3}] [expr {$yp2 - $strap_outer}] [expr {$x + 0.3}] $top
+    rect m3 [expr {$x - $column}] [expr {$yp2 - $strap_outer}] [expr {$x + $column}] $top
 }
 
 # Tank bars on TopMetal2, outp on the left, each landing on its bus in both channels
@@ -316,7 +319,7 @@ foreach {sign level} [list -1 $bus_y 1 [expr {-$bus_y}]] {
 
 pin outp m7 [expr {-$bar_x - $bar_w / 2.0}] [expr {$top - 2.0}] [expr {-$bar_x + $bar_w / 2.0}] $top
 pin outn m7 [expr {$bar_x - $bar_w / 2.0}] [expr {$top - 2.0}] [expr {$bar_x + $bar_w / 2.0}] $top
-pin tail m3 [expr {-$ring_px - 0.3}] [expr {$top - 0.6}] [expr {-$ring_px + 0.3}] $top
+pin tail m3 [expr {-$ring_px - $column}] [expr {$top - 0.6}] [expr {-$ring_px + $column}] $top
 pin en m3 [expr {-$en_x}] $bottom $en_x [expr {$bottom + 0.6}]
 pin vss m1 [expr {-$ring_fx}] [expr {$ring_fy - 0.25}] [expr {-$ring_fx + 2.0}] [expr {$ring_fy + 0.25}]
 

@@ -10,6 +10,7 @@ set rows {9.0 1 3.0 1 -3.0 -1 -9.0 -1}
 set strap_inner 0.3
 set strap_outer 1.15
 set riser 0.44
+set switch_w 8.0
 
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -159,9 +160,9 @@ mt_cell vtc_tail_mt_up 30 1
 mt_cell vtc_tail_mt_down 30 -1
 mt_cell vtc_tail_mt_dummy_up 2 1 1
 mt_cell vtc_tail_mt_dummy_down 2 -1 1
-switch_cell vtc_tail_msp sg13_lv_pmos 4 0
+switch_cell vtc_tail_msp sg13_lv_pmos $switch_w 0
 switch_cell vtc_tail_mpt sg13_lv_pmos 1 0
-switch_cell vtc_tail_msn sg13_lv_nmos 4 1
+switch_cell vtc_tail_msn sg13_lv_nmos $switch_w 1
 switch_cell vtc_tail_mnt sg13_lv_nmos 0.5 1 0
 rppd_cell vtc_tail_rf
 mim_cell vtc_tail_cf 40 80 2
@@ -189,16 +190,17 @@ foreach {yr flip} $rows {
 
 set x_wide -9.0
 set x_small -5.0
-set y_p -16.0
-set y_n -23.0
+set y_p -18.0
+set y_n -29.0
+set switch_gate [expr {$switch_w / 2.0 + 0.125}]
 place vtc_tail_msp $x_wide $y_p
 place vtc_tail_mpt $x_small $y_p
 place vtc_tail_msn $x_wide $y_n
 place vtc_tail_mnt $x_small $y_n
 
 # Gate vias grown away from the strips to the least Metal2 area
-foreach {x y dir} [list $x_wide [expr {$y_p - 2.125}] -1 $x_small [expr {$y_p - 0.625}] -1 \
-        $x_wide [expr {$y_n + 2.125}] 1 $x_small [expr {$y_n + 0.375}] 1] {
+foreach {x y dir} [list $x_wide [expr {$y_p - $switch_gate}] -1 $x_small [expr {$y_p - 0.625}] -1 \
+        $x_wide [expr {$y_n + $switch_gate}] 1 $x_small [expr {$y_n + 0.375}] 1] {
     set near [expr {$y - $dir * 0.145}]
     set far [expr {$y + $dir * 0.75}]
     rect m2 [expr {$x - 0.1}] [expr {min($near, $far)}] [expr {$x + 0.1}] [expr {max($near, $far)}]
@@ -215,7 +217,7 @@ foreach side {-1 1} {
 
 set well_x [expr {$row_edge + 1.0}]
 set well_top [expr {9.0 + 3.87}]
-set well_bottom -19.6
+set well_bottom -23.6
 ring nwell [expr {-$well_x}] $well_bottom $well_x $well_top
 
 set x_rf -19.6
@@ -228,7 +230,7 @@ place vtc_tail_rf $x_rf $y_rf
 set sub_left -22.0
 set sub_right [expr {$well_x + 1.14}]
 set sub_top [expr {$y_pg + 1.5}]
-set sub_bottom -27.0
+set sub_bottom -35.0
 ring sub $sub_left $sub_bottom $sub_right $sub_top
 set top [expr {$sub_top + 1.0}]
 set bottom [expr {$sub_bottom - 1.0}]
@@ -295,8 +297,8 @@ set x_pg [expr {$x_wide + 1.5}]
 set x_settle_b [expr {$x_small + 1.5}]
 set x_vdd [expr {$x_small - 1.2}]
 set x_settle -1.5
-set y_settle_b -19.0
-set y_settle -20.3
+set y_settle_b -23.0
+set y_settle -24.3
 
 # pbias and pg: MSP and MSN strips, MSN's pg vertical going on to MT's
 # lowest gate strap
@@ -318,7 +320,7 @@ jog [expr {$x_small + 0.255}] $x_settle_b [expr {$y_n - 0.18}]
 vline m3 $x_settle_b [expr {$y_n - 0.33}] [expr {$y_p + 0.15}]
 hline m4 $y_settle_b [expr {$x_wide - 0.15}] [expr {$x_settle_b + 0.15}]
 cross34 $x_settle_b $y_settle_b
-set msp_gate [expr {$y_p - 2.125}]
+set msp_gate [expr {$y_p - $switch_gate}]
 rect via2 [expr {$x_wide - 0.1}] [expr {$msp_gate - 0.145}] [expr {$x_wide + 0.1}] [expr {$msp_gate + 0.145}]
 vline m3 $x_wide [expr {$msp_gate + 0.145}] [expr {$y_settle_b - 0.15}] 0.2
 cross34 $x_wide $y_settle_b
@@ -326,7 +328,7 @@ cross34 $x_wide $y_settle_b
 # settle: MPT's lower gate down to MNT's gate, MSN's gate over on Metal4
 set mpt_gate [expr {$y_p - 0.625}]
 set mnt_gate [expr {$y_n + 0.375}]
-set msn_gate [expr {$y_n + 2.125}]
+set msn_gate [expr {$y_n + $switch_gate}]
 foreach {x y} [list $x_small $mpt_gate $x_small $mnt_gate $x_wide $msn_gate] {
     rect via2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }

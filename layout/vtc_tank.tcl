@@ -35,7 +35,9 @@ set core_riser 18.235
 set core_bar 4.0
 set core_bar_end -2.3
 set foot_ring -16.68
-set tail_bottom -28.0
+set foot_ring_x 15.175
+set foot_source -13.11
+set tail_bottom -36.0
 set tail_sheet 8.7
 set tail_strap 11.9
 set tail_pbias -10.5
@@ -52,6 +54,7 @@ set bank_vss 0.0
 set bank_unit_pitch 21.5
 set bank_node_x 8.3
 set bank_node_y 0.725
+set vss_spine 39.5
 
 set gap 3.0
 set tail_y [expr {$core_top + $gap - $tail_bottom}]
@@ -64,21 +67,22 @@ place vtc_tail xtail 0 $tail_y
 place vtc_bank xbank 0 $bank_y
 
 # tail: TopMetal1 from the tail's sheet down into the gap, across it, and
-# down through via stacks onto the quad's two tail risers
+# down through via stacks onto the quad's two tail risers. Each stack carries
+# half the tail current, so it has four TopVia1 cuts and a 1.2 um riser.
 set bar_low [expr {$core_top + 0.2}]
 set bar_high [expr {$core_top + 2.9}]
 rect m6 [expr {-$tail_strap}] $bar_low $tail_strap [expr {$tail_y - $tail_sheet + 1.0}]
-rect m6 [expr {-$core_riser - 0.8}] $bar_low [expr {$core_riser + 0.8}] $bar_high
+rect m6 [expr {-$core_riser - 1.3}] $bar_low [expr {$core_riser + 1.3}] $bar_high
 set stack_y [expr {($bar_low + $bar_high) / 2.0}]
 foreach side {-1 1} {
     set x [expr {$side * $core_riser}]
-    rect m3 [expr {$x - 0.3}] [expr {$core_top - 0.6}] [expr {$x + 0.3}] $stack_y
+    rect m3 [expr {$x - 0.6}] [expr {$core_top - 0.6}] [expr {$x + 0.6}] $stack_y
     foreach layer {m3 m4 m5} {
-        square $layer $x $stack_y 0.6
+        square $layer $x $stack_y 1.1
     }
-    square via3 $x $stack_y 0.5
-    square via4 $x $stack_y 0.5
-    square via5 $x $stack_y 0.31
+    square via3 $x $stack_y 1.0
+    square via4 $x $stack_y 1.0
+    square via5 $x $stack_y 0.73
 }
 
 # vss: the quad's outer ring up to the tail's substrate ring
@@ -111,6 +115,24 @@ rect m2 [expr {$x - 0.15}] [expr {$foot_ring - 0.65}] [expr {$x + 0.15}] [expr {
 rect m3 [expr {$x - 0.15}] [expr {$foot_ring - 0.12}] [expr {$x + 0.15}] [expr {$foot_ring + 0.38}]
 square via2 $x [expr {$foot_ring + 0.13}]
 square via3 $x [expr {$foot_ring + 0.13}]
+
+# vss: the foot switch's source strap out past its ring on both sides, up to
+# a Metal5 bar under the quad and down a Metal5 spine beside the bank to the
+# vss pin. The tail current returns this way, not over the bank's narrow vss
+# line.
+foreach side {-1 1} {
+    set inner [expr {$side * ($foot_ring_x)}]
+    set outer [expr {$side * ($foot_ring_x + 3.0)}]
+    rect m2 [expr {min($inner, $outer)}] [expr {$foot_source - 1.65}] [expr {max($inner, $outer)}] $foot_source
+    set x1 [expr {$side * ($foot_ring_x + 1.1)}]
+    set x2 [expr {$side * ($foot_ring_x + 2.9)}]
+    foreach layer {via2 via3 via4} {
+        rect $layer [expr {min($x1, $x2)}] [expr {$foot_source - 1.55}] [expr {max($x1, $x2)}] [expr {$foot_source - 0.1}]
+    }
+}
+set vss_bar [expr {$foot_source - 1.65}]
+rect m5 [expr {-$foot_ring_x - 3.0}] $vss_bar [expr {$vss_spine + 1.5}] [expr {$vss_bar + 2.0}]
+rect m5 [expr {$vss_spine - 1.5}] [expr {$bank_y + $bank_bottom}] [expr {$vss_spine + 1.5}] [expr {$vss_bar + 2.0}]
 
 # vdd: a Metal5 strap from C_F's bottom plate down to the bank's vdd spine
 rect m5 [expr {$bank_spine - 1.0}] [expr {$bank_edge - 2.0}] [expr {$bank_spine + 1.0}] [expr {$tail_y + $cf_bottom + 1.0}]
@@ -148,9 +170,8 @@ pin tail m6 [expr {-$tail_strap}] [expr {$bar_high + 2.0}] $tail_strap [expr {$b
 foreach net {d2 d1 d0 vb} x {-52.7 -53.9 -55.1 -51.5} {
     pin $net m3 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.6}]
 }
-foreach net {en vss} x [list $bank_en $bank_vss] {
-    pin $net m5 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.6}]
-}
+pin en m5 [expr {$bank_en - 0.15}] $bottom [expr {$bank_en + 0.15}] [expr {$bottom + 0.6}]
+pin vss m5 [expr {$vss_spine - 1.5}] $bottom [expr {$vss_spine + 1.5}] [expr {$bottom + 2.0}]
 foreach net {pbias settle} y [list [expr {$core_top + 2.3}] [expr {$core_top + 1.5}]] {
     pin $net m2 $tail_left [expr {$y - 0.15}] [expr {$tail_left + 0.6}] [expr {$y + 0.15}]
 }

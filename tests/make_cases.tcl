@@ -188,3 +188,37 @@ proc cases::pair {differential common} {
 proc cases::add {a b} {
     lmap x $a y $b {expr {$x + $y}}
 }
+
+# Clock from a list of edge times, low before the first, with ramps centred
+# on each edge
+proc cases::edgeClock {times edges {high 1.2} {ramp 20e-12}} {
+    lmap time $times {
+        set index [lsearch -sorted -real -bisect $edges [expr {$time + 0.5 * $ramp}]]
+        set level [expr {($index + 1) % 2}]
+        if {$index >= 0} {
+            set into [expr {$time - [lindex $edges $index] + 0.5 * $ramp}]
+            if {$into < $ramp} {
+                set share [expr {$into / $ramp}]
+                set level [expr {$level ? $share : 1.0 - $share}]
+            }
+        }
+        expr {$high * $level}
+    }
+}
+
+# Edge times of a 50 % clock from start until stop, with the pulses at the
+# given indices set to the given shares of the period. Pulse 2k is the high
+# pulse of cycle k and 2k+1 its low pulse.
+proc cases::clockEdges {start stop {changes {}} {frequency 1.8e9}} {
+    set period [expr {1.0 / $frequency}]
+    set count [expr {int(floor(($stop - $start) / $period)) * 2}]
+    set widths [lrepeat $count [expr {0.5 * $period}]]
+    foreach {index share} $changes {
+        lset widths $index [expr {$share * $period}]
+    }
+    set edges [list $start]
+    foreach width [lrange $widths 0 end-1] {
+        lappend edges [expr {[lindex $edges end] + $width}]
+    }
+    return $edges
+}

@@ -329,3 +329,236 @@ test "measure: start-up needs enough cycles in the final window" {
     lassign [startupCase] t tank en
     fails {wave::startup $t $tank $en -final 20e-9} "36 cycles in the final 20.000 ns, at least 50 expected"
 }
+
+# Clock release
+
+# A 1.8 GHz tank that ramps from nothing at 20 ns to 0.5 V at 60 ns, so it
+# passes half its final amplitude at 40 ns
+proc rampTank {t} {
+    lmap time $t value [cases::sine $t 1.8e9 1.0 0.3] {
+        expr {0.5 * min(1.0, max(0.0, ($time - 20e-9) / 40e-9)) * $value}
+    }
+}
+
+# Edges are 277.8 ps apart, and the first edge sits 139 ps after a whole
+# number of half periods from 30 ns, so none lies near 40 ns
+test "measure: early edges of a clock released before half amplitude" {
+    set t [cases::grid 5e-12 120e-9]
+    set tank [rampTank $t]
+    set early [wave::early_edges $t $tank [cases::edgeClock $t [cases::clockEdges 30.139e-9 120e-9]] 0.6]
+    same [dict get $early count] 36 "edges from 30.1 ns"
+    near [dict get $early first] 30.139e-9 1e-15 "first edge"
+    near [dict get $early amplitude] 0.5 1e-3 "final amplitude"
+    near [dict get $early period] [expr {1.0 / 1.8e9}] 1e-16 "settled period"
+    set early [wave::early_edges $t $tank [cases::edgeClock $t [cases::clockEdges 35.139e-9 120e-9]] 0.6]
+    same [dict get $early count] 18 "edges from 35.1 ns"
+}
+
+test "measure: no early edges from a clock released after half amplitude" {
+    set t [cases::grid 5e-12 120e-9]
+    set tank [rampTank $t]
+    same [dict get [wave::early_edges $t $tank [cases::edgeClock $t [cases::clockEdges 40.139e-9 120e-9]] 0.6] count] 0 "edges from 40.1 ns"
+    same [dict get [wave::early_edges $t $tank [cases::edgeClock $t [cases::clockEdges 45.139e-9 120e-9]] 0.6] count] 0 "edges from 45.1 ns"
+}
+
+test "measure: a clock relaxing on a still tank is early" {
+    set t [cases::grid 5e-12 120e-9]
+    set edges [concat {5e-9 14e-9} [cases::clockEdges 45.139e-9 120e-9]]
+    set early [wave::early_edges $t [rampTank $t] [cases::edgeClock $t $edges] 0.6]
+    same [dict get $early count] 2 "early edges"
+    near [lindex [dict get $early edges] 0] 5e-9 1e-15 "first early edge"
+    near [lindex [dict get $early edges] 1] 14e-9 1e-15 "second early edge"
+}
+
+test "measure: early edges count only up to the stop of the reference" {
+    set t [cases::grid 5e-12 140e-9]
+    set tank [lmap time $t value [rampTank $t] {expr {$time < 110e-9 ? $value : 0.0}}]
+    set clk [cases::edgeClock $t [concat [cases::clockEdges 45.139e-9 110e-9] 112e-9 113e-9]]
+    same [dict get [wave::early_edges $t $tank $clk 0.6 -stop 105e-9] count] 0 "early edges up to 105 ns"
+}
+
+test "measure: early edges fail on a missing or garbled input" {
+    set t [cases::grid 5e-12 120e-9]
+    set tank [rampTank $t]
+    set clk [cases::edgeClock $t [cases::clockEdges 45.139e-9 120e-9]]
+    fails {wave::early_edges $t $tank [lrange $clk 1 end] 0.6} "time, tank and clock differ in length*"
+    fails {wave::early_edges $t $tank [lreplace $clk 9000 9000 abc] 0.6} "clock holds*not a finite number"
+    fails {wave::early_edges $t $tank [lreplace $clk 9000 9000 NaN] 0.6} "clock holds*not a finite number"
+    fails {wave::early_edges $t $tank $clk {}} "clock level holds*"
+    fails {wave::early_edges $t [cases::constant $t 0.0] $clk 0.6} "0 whole cycles*"
+    fails {wave::early_edges $t $tank $clk 0.6 -final 200e-9} "the reference window*starts before the run"
+}
+
+test "measure: a clock that never releases fails" {
+    set t [cases::grid 5e-12 120e-9]
+    set tank [rampTank $t]
+    fails {wave::early_edges $t $tank [cases::constant $t 0.0] 0.6} "clk has 0 rising edges*never released"
+    fails {wave::runt_pulses $t $tank [cases::constant $t 1.2] 0.6} "clk has 0 rising edges*never released"
+    fails {wave::runt_pulses $t $tank [cases::edgeClock $t [cases::clockEdges 115e-9 120e-9]] 0.6} "clk has * rising edges*never released"
+}
+
+# Steady 0.5 V tank at 1.8 GHz and a 50 % clock of count pulses from 10 ns,
+# so that it ends low after an odd count, with the pulses at the given
+# indices changed to the given shares of the period. Pulse 2k is the high
+# pulse of cycle k and 2k+1 its low pulse.
+proc runtCase {changes {count 215} {frequency 1.8e9}} {
+    set t [cases::grid 5e-12 80e-9]
+    set period [expr {1.0 / 1.8e9}]
+    set widths [lrepeat $count [expr {0.5 * $period}]]
+    foreach {index share} $changes {
+        lset widths $index [expr {$share * $period}]
+    }
+    set edges 10e-9
+    foreach width $widths {
+        lappend edges [expr {[lindex $edges end] + $width}]
+    }
+    list $t [cases::sine $t $frequency 0.5 0.3] [cases::edgeClock $t $edges]
+}
+
+test "measure: a clean clock has no runt pulses" {
+    lassign [runtCase {}] t tank clk
+    set runts [wave::runt_pulses $t $tank $clk 0.6]
+    same [dict get $runts count] 0 runts
+    near [dict get $runts shortest_high] [expr {0.5 / 1.8e9}] 1e-15 "shortest high pulse"
+    near [dict get $runts shortest_low] [expr {0.5 / 1.8e9}] 1e-15 "shortest low pulse"
+    near [lindex [dict get $runts pulses] 0 0] 10e-9 1e-15 "first pulse start"
+    same [lindex [dict get $runts pulses] 0 2] 1 "first pulse is high"
+}
+
+test "measure: runt pulses just under 40 % of the period, high and low" {
+    set period [expr {1.0 / 1.8e9}]
+    lassign [runtCase {0 0.36}] t tank clk
+    set runts [wave::runt_pulses $t $tank $clk 0.6]
+    same [dict get $runts count] 1 "runts with a short first high pulse"
+    near [dict get $runts shortest_high] [expr {0.36 * $period}] 1e-15 "shortest high pulse"
+    same [lindex [dict get $runts runts] 0 2] 1 "the runt is high"
+    lassign [runtCase {21 0.36}] t tank clk
+    set runts [wave::runt_pulses $t $tank $clk 0.6]
+    same [dict get $runts count] 1 "runts with a short low pulse"
+    near [dict get $runts shortest_low] [expr {0.36 * $period}] 1e-15 "shortest low pulse"
+    same [lindex [dict get $runts runts] 0 2] 0 "the runt is low"
+}
+
+test "measure: pulses just over 40 % of the period are not runts" {
+    set period [expr {1.0 / 1.8e9}]
+    lassign [runtCase {0 0.44 21 0.44}] t tank clk
+    set runts [wave::runt_pulses $t $tank $clk 0.6]
+    same [dict get $runts count] 0 runts
+    near [dict get $runts shortest_high] [expr {0.44 * $period}] 1e-15 "shortest high pulse"
+    near [dict get $runts shortest_low] [expr {0.44 * $period}] 1e-15 "shortest low pulse"
+}
+
+test "measure: shortest pulses in both orders" {
+    set period [expr {1.0 / 1.8e9}]
+    foreach changes {{0 0.30 60 0.38 21 0.34 81 0.20} {0 0.38 60 0.30 21 0.20 81 0.34}} {
+        lassign [runtCase $changes] t tank clk
+        set runts [wave::runt_pulses $t $tank $clk 0.6]
+        same [dict get $runts count] 4 "runts of $changes"
+        near [dict get $runts shortest_high] [expr {0.30 * $period}] 1e-15 "shortest high pulse of $changes"
+        near [dict get $runts shortest_low] [expr {0.20 * $period}] 1e-15 "shortest low pulse of $changes"
+    }
+}
+
+test "measure: the levels before the first edge and after the last are not pulses" {
+    lassign [runtCase {} 215] t tank clk
+    set low [wave::runt_pulses $t $tank $clk 0.6]
+    lassign [runtCase {} 216] t tank clk
+    set high [wave::runt_pulses $t $tank $clk 0.6]
+    same [dict get $low count] 0 "runts with clk ending low"
+    same [dict get $high count] 0 "runts with clk ending high"
+    same [expr {[llength [dict get $high pulses]] - [llength [dict get $low pulses]]}] 1 "extra pulse"
+}
+
+test "measure: the runt limit follows the tank's settled period" {
+    lassign [runtCase {}] t tank clk
+    set slow [wave::runt_pulses $t [cases::sine $t 0.9e9 0.5 0.3] $clk 0.6]
+    same [dict get $slow count] [llength [dict get $slow pulses]] "runts against a 0.9 GHz tank"
+    near [dict get $slow period] [expr {1.0 / 0.9e9}] 1e-16 "settled period"
+}
+
+test "measure: runt pulses fail on a missing or garbled input" {
+    lassign [runtCase {}] t tank clk
+    fails {wave::runt_pulses $t [lrange $tank 0 end-1] $clk 0.6} "time, tank and clock differ in length*"
+    fails {wave::runt_pulses $t [lreplace $tank 100 100 x] $clk 0.6} "tank holds*not a finite number"
+    fails {wave::runt_pulses $t $tank $clk 0.6 -gap 1} "unknown option -gap*"
+}
+
+# Duty track
+
+test "measure: duty track of a known duty step" {
+    set t [cases::grid 2e-12 40e-9]
+    set period [expr {1.0 / 1.8e9}]
+    set edges {}
+    for {set rise 0.1e-9} {$rise + $period < 40e-9} {set rise [expr {$rise + $period}]} {
+        lappend edges $rise [expr {$rise + ($rise < 20e-9 ? 0.48 : 0.53) * $period}]
+    }
+    set track [wave::duty_track $t [cases::edgeClock $t $edges] -level 0.6 -group 4]
+    set times [dict get $track times]
+    set duties [dict get $track duties]
+    same [llength $duties] 17 groups
+    near [lindex $duties 0] 48.0 1e-6 "first group"
+    near [lindex $duties end] 53.0 1e-6 "last group"
+    near [lindex $times 0] [expr {0.1e-9 + 2.0 * $period}] 1e-15 "first group time"
+    fails {wave::duty_track $t [cases::edgeClock $t $edges] -level 0.6 -group 0} "group must be*"
+    fails {wave::duty_track $t [cases::edgeClock $t $edges] -level 0.6 -group 80} "70 whole cycles*at least 80 needed"
+}
+
+# Overshoot
+
+# Unit step response of a second-order loop with damping zeta and natural
+# frequency 2 pi 20 MHz, or of a first-order lag of 10 ns with zeta empty,
+# sampled every nanosecond from a step at 100 ns
+proc stepResponse {zeta before step} {
+    set omega [expr {2.0 * acos(-1.0) * 20e6}]
+    set times [cases::grid 1e-9 600e-9]
+    set values [lmap time $times {
+        set elapsed [expr {$time - 100e-9}]
+        if {$elapsed <= 0.0} {
+            set share 0.0
+        } elseif {$zeta eq ""} {
+            set share [expr {1.0 - exp(-$elapsed / 10e-9)}]
+        } else {
+            set damped [expr {$omega * sqrt(1.0 - $zeta * $zeta)}]
+            set share [expr {1.0 - exp(-$zeta * $omega * $elapsed) / sqrt(1.0 - $zeta * $zeta)
+                * sin($damped * $elapsed + acos($zeta))}]
+        }
+        expr {$before + $step * $share}
+    }]
+    list $times $values
+}
+
+test "measure: overshoot of a second-order step at zeta 0.5 and 0.25" {
+    lassign [stepResponse 0.5 0.5 0.007] times values
+    set result [wave::overshoot $times $values 100e-9 600e-9]
+    near [dict get $result overshoot] 16.3 0.1 "overshoot at zeta 0.5"
+    near [dict get $result step] 0.007 1e-6 step
+    near [dict get $result before] 0.5 1e-9 "level before"
+    near [dict get $result peak] [expr {100e-9 + acos(-1.0) / (2.0 * acos(-1.0) * 20e6 * sqrt(0.75))}] 1e-9 "peak time"
+    lassign [stepResponse 0.25 0.5 0.007] times values
+    near [dict get [wave::overshoot $times $values 100e-9 600e-9] overshoot] 44.4 0.2 "overshoot at zeta 0.25"
+}
+
+test "measure: a first-order step has no overshoot" {
+    lassign [stepResponse "" 48.0 2.0] times values
+    same [dict get [wave::overshoot $times $values 100e-9 600e-9] overshoot] 0.0 overshoot
+}
+
+test "measure: overshoot of a falling step" {
+    lassign [stepResponse 0.5 50.0 -0.7] times values
+    set result [wave::overshoot $times $values 100e-9 600e-9]
+    near [dict get $result overshoot] 16.3 0.1 "overshoot of a falling step"
+    near [dict get $result step] -0.7 1e-6 step
+    lassign [stepResponse "" 50.0 -0.7] times values
+    same [dict get [wave::overshoot $times $values 100e-9 600e-9] overshoot] 0.0 "first-order falling step"
+}
+
+test "measure: overshoot fails on an unsettled, missing or garbled response" {
+    lassign [stepResponse 0.5 0.5 0.007] times values
+    fails {wave::overshoot $times $values 100e-9 160e-9} "not settled after the step*"
+    fails {wave::overshoot $times [lrange $values 1 end] 100e-9 600e-9} "times and values differ in length*"
+    fails {wave::overshoot $times [lreplace $values 300 300 {}] 100e-9 600e-9} "values holds*not a finite number"
+    fails {wave::overshoot $times [cases::constant $times 0.5] 100e-9 600e-9} "no step at*"
+    fails {wave::overshoot $times $values 100e-9 90e-9} "the response ends*before its step*"
+    fails {wave::overshoot $times $values 100e-9 600e-9 -window 0.5e-9} "0 samples between*"
+    fails {wave::overshoot {} {} 100e-9 600e-9} "times holds no values*"
+}

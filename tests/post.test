@@ -243,50 +243,50 @@ test "post pushing: a truncated file fails" {
 
 # Spur
 
-# The ripple and the modulation start at 40 ns, as in the bench
+# The ripple and the modulation start at 25 ns, as in the bench
 proc spurSet {name levels ripples} {
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 75e-9]
-    foreach code {000 111} level $levels ripple $ripples {
+    set t [cases::grid 4e-12 60e-9]
+    foreach code {000} level $levels ripple $ripples {
         set beta [expr {2.0 * pow(10.0, $level / 20.0)}]
-        set tank [cases::modulated $t 1.8e9 0.8 $beta 100e6 0.9 40e-9]
+        set tank [cases::modulated $t 1.8e9 0.8 $beta 100e6 0.9 25e-9]
         lassign [cases::pair $tank 0.6] outp outn
-        set vdd [cases::supply $t 1.2 $ripple 100e6 40e-9 0.003]
+        set vdd [cases::supply $t 1.2 $ripple 100e6 25e-9 0.003]
         cases::write [file join $folder spur_c$code.raw] \
             [dict create time $t v(outp) $outp v(outn) $outn v(vdd) $vdd]
     }
     return $folder
 }
 
-set spurFolder [spurSet spur {-52.0 -47.0} {0.0100 0.0103}]
+set spurFolder [spurSet spur {-47.0} {0.0103}]
 
-test "post spur: spurs of a known modulation scaled to 10 mV" {
+test "post spur: a spur of a known modulation scaled to 10 mV" {
     global spurFolder
     set result [runPost spur $spurFolder]
     succeeded $result
-    nearAll [figures $result spur_dbc] [list -52.0 [expr {-47.0 + 20.0 * log10(10.0 / 10.3)}]] 0.05 spur_dbc
+    nearAll [figures $result spur_dbc] [list [expr {-47.0 + 20.0 * log10(10.0 / 10.3)}]] 0.05 spur_dbc
 }
 
 test "post spur: 9 mV at the pin fails" {
-    failedWith [runPost spur [spurSet spur_low {-52.0 -47.0} {0.0100 0.0090}]] \
+    failedWith [runPost spur [spurSet spur_low {-47.0} {0.0090}]] \
         "wave: supply ripple at 100 MHz is * mV, outside 9.500 to 10.500 mV"
 }
 
-test "post spur: a missing code fails" {
+test "post spur: a missing run fails" {
     global spurFolder
     failedWith [runPost spur [copyFolder $spurFolder spur_missing spur_c000.raw]] "wave: no raw file *spur_c000.raw"
 }
 
 test "post spur: a run that stops before the fit window closes fails" {
     global spurFolder
-    set folder [copyFolder $spurFolder spur_short spur_c111.raw]
-    set vectors [wave::raw [file join $spurFolder spur_c111.raw]]
-    set last [lsearch -sorted -real -bisect [dict get $vectors time] 65e-9]
+    set folder [copyFolder $spurFolder spur_short spur_c000.raw]
+    set vectors [wave::raw [file join $spurFolder spur_c000.raw]]
+    set last [lsearch -sorted -real -bisect [dict get $vectors time] 50e-9]
     foreach name [dict keys $vectors] {
         dict set vectors $name [lrange [dict get $vectors $name] 0 $last]
     }
-    cases::write [file join $folder spur_c111.raw] $vectors
-    failedWith [runPost spur $folder] "wave: spur_c111.raw ends at * s, before the fit window closes"
+    cases::write [file join $folder spur_c000.raw] $vectors
+    failedWith [runPost spur $folder] "wave: spur_c000.raw ends at * s, before the fit window closes"
 }
 
 # Startup
@@ -295,8 +295,9 @@ test "post spur: a run that stops before the fit window closes fails" {
 # there to its final value, so it reaches 90 % at nine tenths of the ramp, and
 # from 50 ns it carries amplitude modulation at 12.5 MHz. The frequency sits
 # low by a known share until 330 ns and at 1.8 GHz after, so the window that
-# ends 300 ns after the edge reads exactly that share.
-proc startupFile {folder code amplitude ramp modulation offset {stop 420e-9} {edges 1} {late 330e-9}} {
+# ends 300 ns after the edge reads exactly that share. clk starts at release
+# with the pulses listed in changes cut short.
+proc startupFile {folder code amplitude ramp modulation offset {stop 420e-9} {edges 1} {late 330e-9} {release 60e-9} {changes {}}} {
     set t [cases::grid 10e-12 $stop]
     set pi [expr {acos(-1.0)}]
     set omegaM [expr {2.0 * $pi * 12.5e6}]
@@ -317,8 +318,13 @@ proc startupFile {folder code amplitude ramp modulation offset {stop 420e-9} {ed
         }
         expr {1.2 * $level}
     }]
-    set clk [lrepeat [llength $t] 0.0]
-    cases::write [file join $folder startup_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn v(en) $en v(clk) $clk]
+    if {$release eq ""} {
+        set clk [cases::constant $t 0.0]
+    } else {
+        set clk [cases::edgeClock $t [cases::clockEdges $release $stop $changes]]
+    }
+    cases::write [file join $folder startup_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn v(en) $en \
+        v(clk) $clk v(vdd) [cases::constant $t 1.2]]
 }
 
 proc startupSet {name args} {
@@ -337,6 +343,38 @@ test "post startup: start-up time, envelope ripple and frequency error of known 
     nearAll [figures $result t90_ns] {9.0 18.0} 0.05 t90_ns
     nearAll [figures $result envelope_pp_pct] {2.0 1.0} 0.1 envelope_pp_pct
     nearAll [figures $result frequency_error_ppm] {150.0 300.0} 3.0 frequency_error_ppm
+    same [figures $result early_edges] 0 early_edges
+    same [figures $result runt_pulses] 0 runt_pulses
+}
+
+# The tank passes half its amplitude at 25.5 ns at code 000 and at 30.5 ns
+# at code 111, and the clock edges lie 278 ps apart, the nearest 0.12 ns
+# from those points
+proc releaseSet {name release000 changes000 release111 changes111} {
+    set folder [cases::folder $name]
+    startupFile $folder 000 0.8 10e-9 0.01 150e-6 420e-9 1 330e-9 $release000 $changes000
+    startupFile $folder 111 0.6 20e-9 0.005 300e-6 420e-9 1 330e-9 $release111 $changes111
+    return $folder
+}
+
+test "post startup: early edges and runt pulses, the worst of the two codes in both orders" {
+    set result [runPost startup [releaseSet startup_early000 22.6e-9 {} 60e-9 {}]]
+    succeeded $result
+    same [figures $result early_edges] 11 "early_edges with code 000 released early"
+    set result [runPost startup [releaseSet startup_early111 60e-9 {} 25.1e-9 {}]]
+    succeeded $result
+    same [figures $result early_edges] 20 "early_edges with code 111 released early"
+    set result [runPost startup [releaseSet startup_runt000 60e-9 {0 0.3 41 0.36} 60e-9 {}]]
+    succeeded $result
+    same [figures $result runt_pulses] 2 "runt_pulses with runts at code 000"
+    same [figures $result early_edges] 0 "early_edges with runts at code 000"
+    set result [runPost startup [releaseSet startup_runt111 60e-9 {4 0.44} 60e-9 {0 0.36}]]
+    succeeded $result
+    same [figures $result runt_pulses] 1 "runt_pulses with a runt at code 111"
+}
+
+test "post startup: a clock that never releases fails" {
+    failedWith [runPost startup [releaseSet startup_held 60e-9 {} "" {}]] "wave: code 111: clk has 0 rising edges*never released"
 }
 
 test "post startup: two enable edges fail" {
@@ -393,4 +431,125 @@ test "post buffer_mc: duty of a known clock" {
 
 test "post buffer_mc: a missing file fails" {
     failedWith [runPost buffer_mc [cases::folder buffer_mc_missing]] "wave: no raw file *buffer_mc.raw"
+}
+
+# Duty loop
+
+# clk at 1.8 GHz whose duty starts at 50 % and answers the steps of the
+# disturbance at 160 ns and 260 ns as second-order loops of damping zeta at
+# 30 MHz, by the given steps in percent
+proc dutyloopSet {name rise fall {zetaRise 0.5} {zetaFall 0.35}} {
+    set folder [cases::folder $name]
+    set t [cases::grid 4e-12 360e-9]
+    set period [expr {1.0 / 1.8e9}]
+    set omega [expr {2.0 * acos(-1.0) * 30e6}]
+    set edges {}
+    for {set start 0.1e-9} {$start + $period < 360e-9} {set start [expr {$start + $period}]} {
+        set duty 50.0
+        foreach step [list $rise $fall] at {160e-9 260e-9} zeta [list $zetaRise $zetaFall] {
+            set elapsed [expr {$start - $at}]
+            if {$elapsed > 0.0} {
+                set damped [expr {$omega * sqrt(1.0 - $zeta * $zeta)}]
+                set duty [expr {$duty + $step * (1.0 - exp(-$zeta * $omega * $elapsed)
+                    / sqrt(1.0 - $zeta * $zeta) * sin($damped * $elapsed + acos($zeta)))}]
+            }
+        }
+        lappend edges $start [expr {$start + $duty / 100.0 * $period}]
+    }
+    cases::write [file join $folder dutyloop.raw] [dict create time $t \
+        v(clk) [cases::edgeClock $t $edges] v(vdd) [cases::constant $t 1.2]]
+    return $folder
+}
+
+test "post dutyloop: overshoot of known steps up and down" {
+    set result [runPost dutyloop [dutyloopSet dutyloop 0.7 -0.7]]
+    succeeded $result
+    nearAll [figures $result overshoot_pct] {16.3 30.9} 0.3 overshoot_pct
+    set result [runPost dutyloop [dutyloopSet dutyloop_swapped -0.7 0.7 0.35 0.5]]
+    succeeded $result
+    nearAll [figures $result overshoot_pct] {30.9 16.3} 0.3 overshoot_pct
+}
+
+test "post dutyloop: a loop still ringing at the end fails" {
+    failedWith [runPost dutyloop [dutyloopSet dutyloop_ringing 0.7 -0.7 0.5 0.05]] "wave: step at 260 ns: not settled after the step*"
+}
+
+test "post dutyloop: a step too small to judge fails" {
+    failedWith [runPost dutyloop [dutyloopSet dutyloop_small 0.05 -0.7]] "wave: the step at 160 ns moves the duty by *too little to judge"
+}
+
+test "post dutyloop: a missing file fails" {
+    failedWith [runPost dutyloop [cases::folder dutyloop_missing]] "wave: no raw file *dutyloop.raw"
+}
+
+# Power-up
+
+# en is high from the start and falls through its mid level at 150.5 ns. The
+# tank grows from 40 ns to 0.6 V at 60 ns, so it passes half at 50 ns, and
+# rings down after the disable edge. clk runs from release to stop with the
+# pulses listed in changes cut short, and ends high when extra is 1.
+proc powerupFile {folder code release {stop 151e-9} {changes {}} {extra 0}} {
+    set t [cases::grid 5e-12 170e-9]
+    set tank [lmap time $t value [cases::sine $t 1.8e9 0.6 0.3] {
+        set share [expr {min(1.0, max(0.0, ($time - 40e-9) / 20e-9))}]
+        if {$time > 150.5e-9} {
+            set share [expr {exp(-($time - 150.5e-9) / 2e-9)}]
+        }
+        expr {$share * $value}
+    }]
+    lassign [cases::pair $tank 0.45] outp outn
+    set en [lmap time $t {expr {1.2 * min(1.0, max(0.0, (151e-9 - $time) / 1e-9))}}]
+    if {$release eq ""} {
+        set clk [cases::constant $t 0.0]
+    } else {
+        set edges [cases::clockEdges $release $stop $changes]
+        if {$extra} {
+            lappend edges [expr {[lindex $edges end] + 0.5 / 1.8e9}]
+        }
+        set clk [cases::edgeClock $t $edges]
+    }
+    cases::write [file join $folder powerup_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn \
+        v(en) $en v(clk) $clk v(vdd) [cases::constant $t 1.2]]
+}
+
+# clk edges lie 278 ps apart from 45.1 ns, the nearest 0.1 ns from 50 ns
+proc powerupSet {name release000 release111 args} {
+    set folder [cases::folder $name]
+    powerupFile $folder 000 $release000 {*}$args
+    powerupFile $folder 111 $release111
+    return $folder
+}
+
+test "post powerup: early edges of either code in both orders" {
+    set result [runPost powerup [powerupSet powerup_clean 70e-9 70e-9]]
+    succeeded $result
+    same [figures $result early_edges] 0 "early_edges of clean runs"
+    same [figures $result runt_pulses] 0 "runt_pulses of clean runs"
+    set result [runPost powerup [powerupSet powerup_early000 45.1e-9 70e-9]]
+    succeeded $result
+    same [figures $result early_edges] 18 "early_edges with code 000 early"
+    set result [runPost powerup [powerupSet powerup_early111 70e-9 45.1e-9]]
+    succeeded $result
+    same [figures $result early_edges] 18 "early_edges with code 111 early"
+}
+
+test "post powerup: a runt at the disable edge counts" {
+    set result [runPost powerup [powerupSet powerup_runt 70e-9 70e-9 151e-9 {288 0.3}]]
+    succeeded $result
+    same [figures $result runt_pulses] 1 "runt_pulses with the last high pulse cut"
+}
+
+test "post powerup: clk left high after the disable edge fails" {
+    failedWith [runPost powerup [powerupSet powerup_high 70e-9 70e-9 151e-9 {} 1]] "wave: code 000: clk has not settled low*"
+    failedWith [runPost powerup [powerupSet powerup_late 70e-9 70e-9 160e-9]] "wave: code 000: clk has not settled low*"
+}
+
+test "post powerup: a clock that never releases fails" {
+    failedWith [runPost powerup [powerupSet powerup_held "" 70e-9]] "wave: code 000: clk has 0 rising edges*never released"
+}
+
+test "post powerup: a missing file fails" {
+    set folder [cases::folder powerup_missing]
+    powerupFile $folder 000 70e-9
+    failedWith [runPost powerup $folder] "wave: no raw file *powerup_c111.raw"
 }

@@ -502,6 +502,202 @@ proc wave::startup {t x en args} {
     dict create enable $enable level $level spread $spread t90 [expr {$reached - $enable}]
 }
 
+# Clock release
+
+# Fail unless every value is a finite number. A sum is the quick test, since
+# a comparison with a garbled string is a string comparison in Tcl.
+proc wave::Finite {name values} {
+    if {![llength $values] || [catch {tcl::mathop::+ {*}$values} sum] || ![string is double -strict $sum]
+            || [catch {expr {abs($sum) < Inf}} finite] || !$finite} {
+        error "$name holds no values or a value that is not a finite number"
+    }
+}
+
+# Settled tank amplitude and period over the final window before stop, which
+# must also hold at least minimum rising clock edges, or the clock never
+# released
+proc wave::Reference {t tank clk level options} {
+    if {[llength $tank] != [llength $t] || [llength $clk] != [llength $t]} {
+        error "time, tank and clock differ in length ([llength $t], [llength $tank] and [llength $clk])"
+    }
+    Finite time $t
+    Finite tank $tank
+    Finite clock $clk
+    Finite "clock level" $level
+    set stop [dict get $options -stop]
+    if {$stop eq ""} {
+        set stop [lindex $t end]
+    }
+    set from [expr {$stop - [dict get $options -final]}]
+    if {$from < [lindex $t 0]} {
+        error "the reference window of [Time [dict get $options -final]] starts before the run"
+    }
+    set amplitudes [dict get [envelope $t $tank -from $from -to $stop -minimum 3] amplitudes]
+    set amplitude [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]
+    if {$amplitude <= 0.0} {
+        error "no tank amplitude between [Time $from] and [Time $stop]"
+    }
+    set period [expr {1.0 / [frequency $t $tank -from $from -to $stop]}]
+    set count [llength [crossings $t $clk -level $level -edge rising -from $from -to $stop]]
+    if {$count < [dict get $options -minimum]} {
+        error "clk has $count rising edges between [Time $from] and [Time $stop], at least [dict get $options -minimum] expected, so it never released"
+    }
+    dict create amplitude $amplitude period $period stop $stop
+}
+
+# Clock edges, rising and falling, up to stop while the tank's amplitude is
+# below share of its settled value. The amplitude at an edge is interpolated
+# between the per-cycle envelope points and held flat beyond the first and
+# the last.
+proc wave::early_edges {t tank clk level args} {
+    set options [Options {-final 40e-9 -stop {} -minimum 10 -share 0.5} $args]
+    set reference [Reference $t $tank $clk $level $options]
+    set stop [dict get $reference stop]
+    set threshold [expr {[dict get $options -share] * [dict get $reference amplitude]}]
+
+    set envelope [envelope $t $tank -to $stop -minimum 1]
+    set times [dict get $envelope times]
+    set amplitudes [dict get $envelope amplitudes]
+    set last [expr {[llength $times] - 1}]
+    set edges [crossings $t $clk -level $level -edge both -to $stop]
+    set early {}
+    set index 0
+    foreach edge $edges {
+        while {$index < $last && [lindex $times $index+1] <= $edge} {
+            incr index
+        }
+        lassign [lrange $times $index $index+1] before after
+        lassign [lrange $amplitudes $index $index+1] low high
+        if {$edge <= $before || $index == $last} {
+            set amplitude $low
+        } else {
+            set amplitude [expr {$low + ($high - $low) * ($edge - $before) / ($after - $before)}]
+        }
+        if {$amplitude < $threshold} {
+            lappend early $edge
+        }
+    }
+    dict create count [llength $early] edges $early first [lindex $edges 0] \
+        amplitude [dict get $reference amplitude] period [dict get $reference period]
+}
+
+# Clock pulses, high or low, shorter than share of the tank's settled period.
+# A pulse lies between two successive edges, so the level before the first
+# edge and the level after the last are not pulses. Each pulse is
+# {start width high}.
+proc wave::runt_pulses {t tank clk level args} {
+    set options [Options {-final 40e-9 -stop {} -minimum 10 -share 0.4 -from {} -to {}} $args]
+    set reference [Reference $t $tank $clk $level [dict remove $options -from -to -share]]
+    set period [dict get $reference period]
+    set shortest [expr {[dict get $options -share] * $period}]
+
+    set edges {}
+    foreach kind {1 0} edge {rising falling} {
+        foreach time [crossings $t $clk -level $level -edge $edge -from [dict get $options -from] -to [dict get $options -to]] {
+            lappend edges [list $time $kind]
+        }
+    }
+    set edges [lsort -real -index 0 $edges]
+    set pulses {}
+    set runts {}
+    set narrowest [dict create 1 {} 0 {}]
+    foreach current [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        lassign $current start high
+        set width [expr {[lindex $next 0] - $start}]
+        lappend pulses [list $start $width $high]
+        if {$width < $shortest} {
+            lappend runts [list $start $width $high]
+        }
+        if {[dict get $narrowest $high] eq "" || $width < [dict get $narrowest $high]} {
+            dict set narrowest $high $width
+        }
+    }
+    dict create count [llength $runts] runts $runts pulses $pulses period $period \
+        shortest_high [dict get $narrowest 1] shortest_low [dict get $narrowest 0]
+}
+
+# Overshoot of a sampled step response in percent of the step. The step
+# starts at start, the level before it is the mean over the window before
+# start and the final level the mean over the window before stop, and the
+# mean over the window before that must lie within settle of the step.
+# The overshoot is the largest excursion beyond the final level, in the
+# direction of the step, between start and stop.
+proc wave::overshoot {times values start stop args} {
+    set options [Options {-window 20e-9 -settle 0.02 -minimum 5} $args]
+    if {[llength $times] != [llength $values]} {
+        error "times and values differ in length ([llength $times] and [llength $values])"
+    }
+    Finite times $times
+    Finite values $values
+    Finite "step time" $start
+    Finite "end time" $stop
+    if {$stop <= $start} {
+        error "the response ends at [Time $stop], before its step at [Time $start]"
+    }
+    set window [dict get $options -window]
+    set before [WindowMean $times $values [expr {$start - $window}] $start [dict get $options -minimum]]
+    set after [WindowMean $times $values [expr {$stop - $window}] $stop [dict get $options -minimum]]
+    set earlier [WindowMean $times $values [expr {$stop - 2.0 * $window}] [expr {$stop - $window}] [dict get $options -minimum]]
+    set step [expr {$after - $before}]
+    if {$step == 0.0} {
+        error "no step at [Time $start]"
+    }
+    if {abs($after - $earlier) > [dict get $options -settle] * abs($step)} {
+        error [format "not settled after the step at %s: %.1f %% of the step over the last %s" \
+            [Time $start] [expr {100.0 * abs($after - $earlier) / abs($step)}] [Time $window]]
+    }
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set peak 0.0
+    set when ""
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop && ($value - $after) * $sign > $peak} {
+            set peak [expr {($value - $after) * $sign}]
+            set when $time
+        }
+    }
+    dict create overshoot [expr {100.0 * $peak / abs($step)}] before $before after $after \
+        step $step peak $when
+}
+
+proc wave::WindowMean {times values from to minimum} {
+    set picked {}
+    foreach time $times value $values {
+        if {$time >= $from && $time < $to} {
+            lappend picked $value
+        }
+    }
+    if {[llength $picked] < $minimum} {
+        error "[llength $picked] samples between [Time $from] and [Time $to], at least $minimum needed"
+    }
+    expr {[tcl::mathop::+ {*}$picked] / [llength $picked]}
+}
+
+# Duty cycle in percent over successive groups of whole cycles, each timed
+# at the middle of its group, to follow a duty that moves slowly
+proc wave::duty_track {t x args} {
+    set options [Options {-level 0.0 -group 1 -from {} -to {} -minimum 1} $args]
+    set group [dict get $options -group]
+    if {![string is integer -strict $group] || $group < 1} {
+        error "group must be a positive whole number of cycles, not $group"
+    }
+    set cycles [cycles $t $x -level [dict get $options -level] -from [dict get $options -from] \
+        -to [dict get $options -to] -minimum [expr {$group * [dict get $options -minimum]}]]
+    set times {}
+    set duties {}
+    for {set index 0} {$index + $group <= [llength $cycles]} {incr index $group} {
+        set high 0.0
+        foreach cycle [lrange $cycles $index [expr {$index + $group - 1}]] {
+            lassign $cycle start end low peak fall
+            set high [expr {$high + $fall - $start}]
+        }
+        set start [lindex $cycles $index 0]
+        set end [lindex $cycles [expr {$index + $group - 1}] 1]
+        lappend times [expr {0.5 * ($start + $end)}]
+        lappend duties [expr {100.0 * $high / ($end - $start)}]
+    }
+    dict create times $times duties $duties
+}
+
 # Least squares
 
 # Solve a small linear system by Gaussian elimination with partial pivoting

@@ -64,15 +64,27 @@ Build the netlists, run the band bench at the typical corner and print its table
 
     make band
 
-Run the tests of the measurement package and the post scripts, then the whole sign-off:
+Run both sign-off configurations (the whole circuit, and the drawn core in
+signoff/veltankclock_core.toml), our own rule check and the tests:
 
     make check
+
+Draw the core, extract it and merge its fingers (build/layout/, build/merged/),
+then run our own rule check on the drawn GDS:
+
+    make layout merged
+    make rules
+
+`make crossings` runs the shortest bench of each block at the crossings of
+the specification's ranges (ff at 1.08 V and 110 C, ss with res and cap at
+bcs, ff with them at wcs, tt with each), outside CI.
 
 `make test` runs the tests alone. `.ci/run` is what CI runs: it builds
 everything from source, prints signoff/pending and runs `make check`.
 
 The project needs `signoff` (the sign-off command installed on the machine),
-ngspice 45, xschem, tclsh 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`.
+ngspice 45, xschem, Magic, Netgen, KLayout, tclsh 8.6 and the IHP SG13G2 kit
+under `$PDK_ROOT`.
 `signoff run signoff/veltankclock.toml` judges every row of the specification
 at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is listed in signoff/pending, which
@@ -94,12 +106,13 @@ holds the rows not yet met with their figures and the parts not yet built.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, vtc_bank_gen.tcl types out vtc_bank.sch |
-| netlist/ | vtc_top.sp, hand-written, with the estimated wire loads |
+| netlist/ | vtc_top.sp and vtc_tank.sp, hand-written; vtc_top.sp carries the estimated wire loads outside the drawn core |
+| layout/ | one Magic Tcl script for each drawn cell (vtc_core, vtc_tail, vtc_bank, and vtc_tank, which joins them), and a KLayout script that marks the rppd bodies |
 | benches/ | ngspice decks, the shared fixture and the Tcl post scripts |
-| tools/ | wave.tcl, the raw reader and waveform measurements |
-| tests/ | tests of wave.tcl and the post scripts, whose inputs are written under tests/cases/ |
+| tools/ | wave.tcl, the raw reader and waveform measurements; merge_fingers.tcl, which merges the extracted fingers; rules.tcl and rules.drc, our own check of LU.b and the wide-metal spacing |
+| tests/ | tests of wave.tcl, the post scripts, the finger merge and the rule check, whose inputs are written under tests/cases/; the planted faults under tests/faults/ |
 | signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and a picture of each drawn cell |
 
 ## Bench times
 
