@@ -546,3 +546,75 @@ passed on every file but two at ss_pbcs, code 000 at 1.08 and 1.14 V, where
 the amplitude moved by 0.232 % and 0.207 % over the window against 0.2 %;
 signoff/pending lists that crossing. bankstep and decap_z ran whole
 (build/crossings_bank).
+
+Clock release and the duty loop
+-------------------------------
+
+In the first circuit clk followed the buffer from the moment en rose. An
+enable run at code 000, tt, read a first high pulse of about 3.8 ns and a
+per-cycle duty that came down from 74 % to 55 % only 15 ns after the first
+edge, because the duty loop started from its disabled state, and with a still
+tank the loop relaxed clk near 55 MHz.
+
+vtc_buf now holds clk low until the tank carries the clock. A clock detector
+empties CS (14 fF) to vss every cycle and shares it with the activity node
+(CACT, about 1.5 pF), which MPU lifts with about 2 uA, so activity falls to a
+Schmitt trigger's threshold after about a hundred cycles at 1.6 to 2 GHz and
+never at the tens of MHz of a relaxing loop. The release then passes two
+flip-flops on the buffer's own clock and a last set-only latch that sets while
+inv2 is high, so pass rises while inv3 is low and the fourth stage, a NAND of
+inv3 and pass, starts with a whole pulse. When en falls, run follows it while
+inv3 is high and pass clears while inv3 is low, so the last pulse is whole
+too. The duty loop watches a quarter-size replica of the last two stages,
+which runs whether clk is held or not, so the loop has settled by the release,
+and MEQ joins its two averages while en is low.
+
+The startup bench (codes 000 and 111, enable edge at 20 ns, the tank kicked
+with its thermal charge) and the powerup bench (en high, ibias stepped from 0
+to 50 uA, no seed, then a disable edge) print early_edges, the clk edges while
+the tank is below half its final amplitude, and runt_pulses, the clk pulses
+shorter than 40 % of the settled period, both held at 0 by rows of our own.
+At tt on the schematic (``signoff sim ... startup`` and ``powerup``), clk
+released 74.5 and 83.3 ns after the enable edge at codes 000 and 111 with a
+first high pulse of 262 and 305 ps and a duty of 49.8 to 50.0 % over the
+first 20 cycles; at power-up it released at 333 and 428 ns with whole first
+pulses and its last edge 0.6 ns after the disable edge. The frequency
+300 ns after the enable edge was within 10.2 and 1.6 ppm of its settled
+value.
+
+The dutyloop bench drives the buffer and its bias with the tank-like swing of
+buffer_mc, steps a 0.2 uA current into the clock average at 160 ns and back
+at 260 ns, and reads the per-cycle duty of clk. wave::overshoot takes the
+largest excursion beyond the final value as a share of the step, and its
+tests check it on second-order responses of known damping. On the schematic
+the loop overshot by 4.4 % at tt, 6.5 % at slow and 6.3 % at fast against
+20 % (``signoff sim ... dutyloop``).
+
+The release logic costs simulation time: the buffer is now about 60 % of a
+whole-circuit run (the note on the time step).
+
+Open after the first run on the drawn core
+------------------------------------------
+
+A clean-clone CI run of the commit that brought the drawn core into the
+sign-off (started 2026-12-25 at 11:00) found two benches that do not settle
+in their windows, and the time that CI now needs.
+
+Band at slow (-20 C), code 111: the amplitude was 0.4980 V over the first
+five cycles of the window and 0.5031 V over the last five, 1.0 % apart
+against 0.2 %, so the run gave no figures. Its envelope read 0.4915 V at
+7.8 ns, 0.5019 V at 15.3 ns and then crept up by about 0.1 % every 8 ns to
+0.5031 V at 38 ns. Pushing at fast: the period moved by 36.7 ppm over one
+window against 20 ppm. The 8 ns of settling after the 2 pC kick had been
+checked on the frequency alone, at code 111 at tt and ss_pbcs, and it is too
+short at the corners, where the amplitude takes about 15 ns and then drifts.
+The next step is to find the drift's source (the tail, the bank's vb or the
+buffer's loop all settle on that scale) and to give the decks the settling
+that the corners need, with the kick sized to each code's amplitude.
+
+Run times of that CI run, per run folder under eight parallel runs: band 17.7
+to 26.6 min, pushing 32 min, spur 6.2 to 6.9 min, buffer_mc 2.7 to 3.5 min,
+startup about 25 min and more. CI takes well over its 30 minutes. The
+buffer's release logic is about 60 % of every whole-circuit run (the note on
+the time step), so a lighter release is the largest saving within reach,
+beside shorter settling once the drift above is understood.

@@ -20,6 +20,14 @@ CML-to-CMOS buffer drives the clock.
 
 ## Results
 
+The table below is from the first circuit, before the repairs, the clock
+release and the drawn core of doc/design_review.rst rows 11 to 16. The
+clean-clone CI run of the present circuit, on the extracted core, did not
+finish within its session and found two decks that do not settle at slow and
+fast; doc/design_notes.rst ("Open after the first run on the drawn core")
+gives what it read, and the bench runs behind each repair are in the same
+file.
+
 Figures from build/signoff/veltankclock/spec/table.md of the CI run of
 2026-12-24 on a clean clone of main (`.ci/run` with an empty HOME, which ran
 `signoff run signoff/veltankclock.toml` to SIGNOFF OPEN). Every row runs at tt
@@ -142,3 +150,9 @@ benches have been tried with it at every corner.
 The CI run that made the results took 501 s (8.4 min) on the 8-core
 machine from a clean clone: building the netlists, the tests and the whole
 sign-off run, which took most of it. The limit is 30 min.
+
+The present circuit, simulated on the extracted core with the clock release
+in the buffer, takes far longer: in the clean-clone run of 2026-12-25 a band
+run took 17.7 to 26.6 min and a pushing run 32 min under eight parallel runs,
+so CI is well over its 30 min limit (doc/design_notes.rst, "Open after the
+first run on the drawn core").
