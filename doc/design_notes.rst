@@ -608,9 +608,14 @@ against 0.2 %, so the run gave no figures. Its envelope read 0.4915 V at
 window against 20 ppm. The 8 ns of settling after the 2 pC kick had been
 checked on the frequency alone, at code 111 at tt and ss_pbcs, and it is too
 short at the corners, where the amplitude takes about 15 ns and then drifts.
-The next step is to find the drift's source (the tail, the bank's vb or the
-buffer's loop all settle on that scale) and to give the decks the settling
-that the corners need, with the kick sized to each code's amplitude.
+A scratch run of the same deck at slow, code 111, to 100 ns (6 ps, the
+band deck's seeds, 10 ns means) found the source. pg, pbias and vb held
+within 0.2 mV, but the on units' switch nodes, which start from their
+static level, fell from 59 to 50 mV with a time constant of about 30 ns, and
+the amplitude followed them from 0.5028 V (25 to 35 ns) to 0.5043 V (95 to
+105 ns), with the tail node 0.6 mV lower. The decks need the on units' nodes
+at their running level from the start, by a seed taken from a short run as
+for pg, or settling of several of those time constants before each window.
 
 Run times of that CI run, per run folder under eight parallel runs: band 17.7
 to 26.6 min, pushing 32 min, spur 6.2 to 6.9 min, buffer_mc 2.7 to 3.5 min,
