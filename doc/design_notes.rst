@@ -617,6 +617,23 @@ the amplitude followed them from 0.5028 V (25 to 35 ns) to 0.5043 V (95 to
 at their running level from the start, by a seed taken from a short run as
 for pg, or settling of several of those time constants before each window.
 
+Pushing at slow reached the bench's 60-minute limit with seven of its ten
+files written. Read from those files with the post script's measurement,
+code 000 gave 4.76 and 3.95 MHz/V up to 1.20 V and then fell by 1.26 MHz at
+1.26 V (20.96 MHz/V), where the amplitude was not settled either (0.249 %
+over the window), so that point too waits for the seeding above.
+
+What that run had read by 12:10, on the extracted core: startup t90 5.67 and
+13.13 ns at tt and 17.50 and 46.31 ns at slow (codes 000 and 111), envelope
+at most 0.111 %, frequency 300 ns after enable within 11.3 ppm of settled,
+early_edges 0 and runt_pulses 0 at both; spur -68.26 dBc at tt, -72.32 at slow,
+-66.53 at fast, and -67.50 dBc at the worst of the first three mismatch
+seeds; startup_mc t90 3.91 to 4.27 ns and envelope 0.57 to 0.67 % over four
+seeds; dutyloop overshoot 4.52 % at tt, 6.45 % at slow and 6.33 % at fast;
+buffer_mc duty 48.9 to 51.2 % over 20 seeds; band at tt and fast and at slow
+110 C complete, with the duty between 47.4 and 50.6 % and the tail's V_SD at
+least 283.6 mV.
+
 Run times of that CI run, per run folder under eight parallel runs: band 17.7
 to 26.6 min, pushing 32 min, spur 6.2 to 6.9 min, buffer_mc 2.7 to 3.5 min,
 startup about 25 min and more. CI takes well over its 30 minutes. The
