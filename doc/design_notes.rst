@@ -590,6 +590,28 @@ tests check it on second-order responses of known damping. On the schematic
 the loop overshot by 4.4 % at tt, 6.5 % at slow and 6.3 % at fast against
 20 % (``signoff sim ... dutyloop``).
 
+Failures on the way and what is still open. The first cut ended its last
+pulse at 155 ps of 514 ps at disable (scratch enable runs, tt, code 000):
+MEN pulled the pair's load up and vtc_bias dropped nbias within 0.3 ns, so
+the pair quit mid-pulse. MEN is gone, RTG and CTG (about 20 kohm and 150 fF)
+let MT's gate follow nbias with 3 ns of delay, and a stop latch passes en to
+run only while the local clock is high; runs with en falling at four phases
+ended on whole pulses of 250 to 256 ps. The first powerup deck disabled at
+520 ns, before the tank at slow, code 111, had grown (22 mV), because with en
+already high the settling pulse does not fire and pg settles through the
+filter alone; the deck now disables at 600 and 760 ns. Open: at slow the
+stop latch can see en late, so the last high pulse stretched to 2.9 to
+3.4 ns in two slow runs (not a runt, but not a clean stop either); at
+power-up clk releases on a tank at 0.27 to 0.33 V, 45 to 55 % of the
+enabled amplitude, which the row passes only because its reference is the
+end of the run, and firing the settling pulse when ibias appears would fix
+that and shorten the bench; a re-enable within about 4 ns of a disable was
+not simulated. The startup deck without its kick at tt, code 111 (scratch),
+read t90 10.78 ns against 10.77 ns with it, the same release at 83.3 ns and
+no early edges or runts. At fast the CI run's startup post stopped on its
+frequency-settling check (21.6 ppm against 20 at code 000), so startup has
+no figures at fast yet.
+
 The release logic costs simulation time: the buffer is now about 60 % of a
 whole-circuit run (the note on the time step).
 
