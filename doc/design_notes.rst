@@ -656,6 +656,17 @@ buffer_mc duty 48.9 to 51.2 % over 20 seeds; band at tt and fast and at slow
 110 C complete, with the duty between 47.4 and 50.6 % and the tail's V_SD at
 least 283.6 mV.
 
+That run ended after about two hours (its spec check alone took 6682 s):
+SIGNOFF FAIL for both configurations. The whole circuit passed 12 of its 31
+spec items; the rest had no value at slow (band not settled; pushing stopped
+in ngspice with "timestep too small" in its operating point) or at fast
+(startup not settled, 21.6 ppm), besides the rows of parts not built yet. Both
+planted faults were caught. The core configuration passed DRC, LVS, extraction
+and its fault, and failed core_startup: its deck uses vtc_coil, vtc_bias and
+vtc_decap, which have no layout, so the row counts only as met on the
+schematic (t90 within the limit). That deck needs the drawn tank alone, or
+those cells listed with their reason.
+
 Run times of that CI run, per run folder under eight parallel runs: band 17.7
 to 26.6 min, pushing 32 min, spur 6.2 to 6.9 min, buffer_mc 2.7 to 3.5 min,
 startup about 25 min and more. CI takes well over its 30 minutes. The
