@@ -73,7 +73,7 @@ check: netlists merged
 # Each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; the table in doc/design_notes.rst comes from this run
 CROSSING_CORNERS := ff_low,ss_pbcs,ff_pwcs,tt_pbcs,tt_pwcs
-CROSSING_BENCHES := pushing startup bankstep dutyloop decap_z
+CROSSING_BENCHES := pushing startup dutyloop decap_z
 
 crossings: netlists
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings

@@ -8,10 +8,10 @@ wave::run {
     foreach code $codes {
         lassign [wave::load [file join $folder band_c$code.raw] time outp outn clk vdd tail isup] \
             t outp outn clk vdd tail isup
-        lassign [wave::window $t 32e-9] from to
+        lassign [wave::window $t 12e-9] from to
         set tank [wave::subtract $outp $outn]
         wave::settled $t $tank -from $from -to $to
-        wave::cycles $t $tank -from $from -to $to -minimum 50
+        wave::cycles $t $tank -from $from -to $to -minimum 18
 
         set frequency($code) [expr {[wave::frequency $t $tank -from $from -to $to] / 1e6}]
         set supply [wave::mean $t $vdd -from $from -to $to]

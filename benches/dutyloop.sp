@@ -23,20 +23,27 @@ rinn inn_drive inn 100
 xbias vdd 0 ibias en pbias nbias vb settle vtc_bias
 xdut vdd 0 inp inn nbias en clk vtc_buf
 
+* the buffer's release latches set and the duty averages at mid-supply, as
+* in buffer_mc; the startup and powerup benches run the release itself
+.ic v(xdut.activity)=0 v(xdut.duty_p)={vdd/2} v(xdut.duty_n)={vdd/2}
+.ic v(xdut.q1_b)=0 v(xdut.q2_b)=0 v(xdut.q3_b)=0 v(xdut.q4_b)=0 v(xdut.q5_b)=0
+
 * wire estimate and clock load
 cwire_nbias nbias 0 5f
 cclk clk 0 50f
 
 * The disturbance is a 0.2 uA step into the loop's clock average, which
-* moves the duty that the loop holds by about 0.7 %. It starts at 160 ns,
-* once clk is released and the loop has settled at every corner, and ends
-* at 260 ns. dutyloop_post.tcl uses the same two times.
-iinj 0 xdut.duty_p pwl(0 0 160n 0 160.1n 0.2u 260n 0.2u 260.1n 0)
+* moves the duty that the loop holds by about 0.7 %. It starts at 70 ns,
+* once the loop has settled from its seed at every corner, and
+* dutyloop_post.tcl uses the same time. The response peaks about 32 ns
+* after the step and has settled by 90 ns after it at the slow corner.
+iinj 0 xdut.duty_p pwl(0 0 70n 0 70.1n 0.2u)
 
 .control
 set filetype=binary
 save v(clk) v(vdd)
-tran 2p 360n 0 2p
+option trtol=40
+tran 6p 160n 0 6p
 let clk = v(clk)
 let vdd = v(vdd)
 write dutyloop.raw clk vdd

@@ -1,8 +1,8 @@
-# dutyloop: overshoot of clk's duty after each step of the disturbance
+# dutyloop: overshoot of clk's duty after the step of the disturbance
 source [file join [file dirname [file normalize [info script]]] .. tools wave.tcl]
 
-# Step times of benches/dutyloop.sp and the windows that give the levels
-set steps {160e-9 260e-9}
+# Step time of benches/dutyloop.sp and the windows that give the levels
+set steps {70e-9}
 set levelWindow 20e-9
 
 wave::run {

@@ -8,9 +8,10 @@ veltankclock pushing: frequency against supply at codes 000 and 111
 .csparam tstep={tstep}
 
 * differential seed of 10 mV about the tank's common mode, and a charge
-* kick of 2 pC at the start of every run, about 90 % of the running amplitude
-* on the tank's capacitance, so each run skips the growth. A voltage seed that
-* large would leave a DC current of tenths of an amp in the coil.
+* kick at the start of every run that puts the tank near its running
+* amplitude, so each run skips the growth. A larger voltage seed would
+* leave a DC current of tenths of an amp in the coil. The kick for each code
+* comes from a seed run at that code and 1.2 V.
 .param ic_cm=0.45 kick_q=2p
 .ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
 ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
@@ -40,10 +41,32 @@ let pg_static = v(xdut.xtank.xtail_pg)
 set pg_static = $&pg_static
 alterparam ic_pg = $pg_static
 reset
-tran $&tstep 10n 0 $&tstep
+tran $&tstep 8n 0 $&tstep
+let tank = v(xdut.outp)-v(xdut.outn)
 let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-meas tran running_cm avg tank_cm from=6n to=10n > /dev/null
+meas tran running_cm avg tank_cm from=5n to=8n > /dev/null
+meas tran kick_high max tank from=0.05n to=0.75n > /dev/null
+meas tran kick_low min tank from=0.05n to=0.75n > /dev/null
+meas tran run_high max tank from=7.2n to=8n > /dev/null
+meas tran run_low min tank from=7.2n to=8n > /dev/null
+let kick = 2p * (run_high - run_low) / (kick_high - kick_low)
+set kick_0 = $&kick
 alterparam ic_cm = $&running_cm
+destroy all
+
+* the kick that lands code 111 on its running amplitude
+alterparam c0 = 1
+alterparam c1 = 1
+alterparam c2 = 1
+reset
+tran $&tstep 8n 0 $&tstep
+let tank = v(xdut.outp)-v(xdut.outn)
+meas tran kick_high max tank from=0.05n to=0.75n > /dev/null
+meas tran kick_low min tank from=0.05n to=0.75n > /dev/null
+meas tran run_high max tank from=7.2n to=8n > /dev/null
+meas tran run_low min tank from=7.2n to=8n > /dev/null
+let kick = 2p * (run_high - run_low) / (kick_high - kick_low)
+set kick_1 = $&kick
 destroy all
 
 foreach millivolts 1080 1140 1200 1260 1320
@@ -54,15 +77,16 @@ foreach millivolts 1080 1140 1200 1260 1320
   alterparam c0 = 0
   alterparam c1 = 0
   alterparam c2 = 0
+  alterparam kick_q = $kick_0
   reset
   op
   let pg_static = v(xdut.xtank.xtail_pg)
   set pg_static = $&pg_static
   alterparam ic_pg = $pg_static
   reset
-  tran $&tstep 10n 0 $&tstep
-  meas tran pg_running avg v(xdut.xtank.xtail_pg) from=6n to=10n > /dev/null
-  meas tran pbias_running avg v(xdut.pbias) from=6n to=10n > /dev/null
+  tran $&tstep 8n 0 $&tstep
+  meas tran pg_running avg v(xdut.xtank.xtail_pg) from=5n to=8n > /dev/null
+  meas tran pbias_running avg v(xdut.pbias) from=5n to=8n > /dev/null
   let pg_seed = pbias_running + $pg_static - pg_running
   alterparam ic_pg = $&pg_seed
   destroy all
@@ -71,9 +95,13 @@ foreach millivolts 1080 1140 1200 1260 1320
     alterparam c0 = $code
     alterparam c1 = $code
     alterparam c2 = $code
+    if $code eq 0
+      alterparam kick_q = $kick_0
+    else
+      alterparam kick_q = $kick_1
+    end
     reset
-
-    tran $&tstep 40n 0 $&tstep
+    tran $&tstep 20n 0 $&tstep
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
     write pushing_c{$code}{$code}{$code}_v{$millivolts}.raw outp outn

@@ -8,10 +8,10 @@ wave::run {
     foreach code {000 111} {
         foreach millivolts $supplies {
             lassign [wave::load [file join $folder pushing_c${code}_v$millivolts.raw] time outp outn] t outp outn
-            lassign [wave::window $t 32e-9] from to
+            lassign [wave::window $t 12e-9] from to
             set tank [wave::subtract $outp $outn]
             wave::settled $t $tank -from $from -to $to
-            wave::cycles $t $tank -from $from -to $to -minimum 50
+            wave::cycles $t $tank -from $from -to $to -minimum 18
             set frequency($millivolts) [expr {[wave::frequency $t $tank -from $from -to $to] / 1e6}]
             wave::note [format "code %s at %d mV: %.3f MHz" $code $millivolts $frequency($millivolts)]
         }

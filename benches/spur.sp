@@ -9,8 +9,8 @@ veltankclock spur: phase modulation from 10 mV of 100 MHz ripple on the supply p
 
 * differential seed of 10 mV about the tank's common mode, and a charge
 * kick of 2 pC at the start of every run, about 90 % of the running amplitude
-* on the tank's capacitance, so each run skips the growth. A voltage seed that
-* large would leave a DC current of tenths of an amp in the coil.
+* on the tank's capacitance, so each run skips the growth. A larger voltage
+* seed would leave a DC current of tenths of an amp in the coil.
 .param ic_cm=0.45 kick_q=2p
 .ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
 ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
@@ -50,17 +50,17 @@ foreach code 0
   set pg_static = $&pg_static
   alterparam ic_pg = $pg_static
   reset
-  tran $&tstep 10n 0 $&tstep
+  tran $&tstep 8n 0 $&tstep
   let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-  meas tran running_cm avg tank_cm from=6n to=10n > /dev/null
+  meas tran running_cm avg tank_cm from=5n to=8n > /dev/null
   alterparam ic_cm = $&running_cm
   destroy all
 
   * a second short run from that common mode gives the step on pg
   reset
-  tran $&tstep 10n 0 $&tstep
-  meas tran pg_running avg v(xdut.xtank.xtail_pg) from=6n to=10n > /dev/null
-  meas tran pbias_running avg v(xdut.pbias) from=6n to=10n > /dev/null
+  tran $&tstep 8n 0 $&tstep
+  meas tran pg_running avg v(xdut.xtank.xtail_pg) from=5n to=8n > /dev/null
+  meas tran pbias_running avg v(xdut.pbias) from=5n to=8n > /dev/null
   let pg_seed = pbias_running + $pg_static - pg_running
   alterparam ic_pg = $&pg_seed
   destroy all
@@ -71,10 +71,9 @@ foreach code 0
   let amplitude = 0.01/mag(v(vdd))
   echo source ripple for code $code: $&amplitude V
   alterparam ripple = $&amplitude
-  alterparam ripple_delay = 25n
+  alterparam ripple_delay = 16n
   reset
-
-  tran $&tstep 60n 0 $&tstep
+  tran $&tstep 50n 0 $&tstep
   let outp = v(xdut.outp)
   let outn = v(xdut.outn)
   let vdd = v(vdd)

@@ -1,10 +1,10 @@
 # spur: phase modulation of the tank crossings by 100 MHz supply ripple
 source [file join [file dirname [info script]] .. tools wave.tcl]
 
-# The ripple starts at 25 ns, so we check settling just before it and fit the
-# last three ripple periods, which leaves the supply network 5 ns to respond.
-set settleWindow {8e-9 25e-9}
-set fitWindow {30e-9 60e-9}
+# The ripple starts at 16 ns, so we check settling just before it and fit the
+# last three ripple periods, which leaves the supply network 4 ns to respond.
+set settleWindow {6e-9 16e-9}
+set fitWindow {20e-9 50e-9}
 
 wave::run {
     set folder [wave::folder $argv]

@@ -1,19 +1,21 @@
-veltankclock startup_mc: enable edge at 20 ns, code 000, one mismatch sample a run
+veltankclock startup_mc: enable edge at 5 ns, code 000, one mismatch sample a run
 
 .include ../netlist/vtc_top.sp
 .include fixture.sp
 
-.param en_start=0 en_time=20n en_rise=1n
+.param en_start=0 en_time=5n en_rise=1n
 
 * thermal-noise charge of the tank at code 000, sqrt(kT C) with 3.3 pF
-ikick xdut.outn xdut.outp pulse(0 1.17u 20.5n 10p 10p 90p 1)
+ikick xdut.outn xdut.outp pulse(0 1.17u 5.5n 10p 10p 90p 1)
 
-* A 10 ps step is enough for the envelope, and the run ends 220 ns after the
-* start, so the last 100 ns follow the clock's release at about 90 ns.
+* A fixed 10 ps step is enough for the envelope; trtol=40 keeps the step
+* fixed instead of cutting it at the buffer's edges. The run ends 190 ns after
+* the start, so the last 100 ns follow the clock's release at about 80 ns.
 .control
 set filetype=binary
 save v(xdut.outp) v(xdut.outn) v(en)
-tran 10p 220n 0 10p
+option trtol=40
+tran 10p 190n 0 10p
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let en = v(en)

@@ -397,9 +397,10 @@ first cut without the en gate still took the on units' nodes of code 111 to
 1.65 V rating of the SG13G2 Process Specification, because those units
 were on while disabled.
 
-The bankstep bench reads the lowest switch-node voltage and the time for every
+The bankstep bench read the lowest switch-node voltage and the time for every
 node to come back within 50 mV of its running level after an enable edge at
-code 000 and after steps 000 to 111 and 111 to 000. With the en gate in place
+code 000 and after steps 000 to 111 and 111 to 000 (the startup bench now
+reads both, see "Start-up and code steps in one run"). With the en gate in place
 (``signoff sim ... bankstep``): tt 0.054 V and 53.4 ns, slow 0.034 V and
 54.0 ns. Scratch enable runs at code 111 (250 ns) gave a lowest node of
 0.076 V at fast and 0.055 V at tt, and at most 1.24 V from a switch gate to its
@@ -427,20 +428,6 @@ bankstep decks now name the extracted nets (``xdut.xtank.xtail_pg``,
 ``xdut.xtank.xbank_a1``), which every sign-off run simulates. A run of those
 decks with ``--schematic`` does not find them; signoff/pending keeps this as
 a tool row.
-
-Start-up bench of the drawn core
---------------------------------
-
-signoff/veltankclock_core.toml judges core_startup with its own deck,
-benches/core_startup.sp: the extracted tank with the coil, vtc_bias and
-vtc_decap, the buffer replaced by its input load (the 54 fF coupling
-capacitor in series with the pair's gate, about 26 fF per side), codes 000
-and 111, an enable edge at 20 ns and a 6 ps step to 180 ns. The whole
-circuit's start-up, with its settling and the clock release, stays in the
-startup bench of signoff/veltankclock.toml, which also runs on the extracted
-core. At tt the core bench read t90 of 5.4 and 13.2 ns (``signoff sim
-signoff/veltankclock_core.toml startup --corner tt``) in 4.5 minutes, where
-the whole-circuit deck takes about 18.
 
 Planted faults
 --------------
@@ -494,8 +481,12 @@ pushing and spur run at 4 ps, where the error between supply points stays far
 inside the 0.3 MHz/V that the plan asks for, and band at 6 ps, whose
 frequencies read about 2.5 MHz low at 1800 MHz, less than a tenth of the
 margin at either band edge. The seed runs of band, pushing and spur last
-10 ns (the kick settles within 3 ppm by 8 ns) and every measured run 40 ns,
-8 ns of settling and a 32 ns window of more than 50 cycles.
+8 ns, and every band and pushing run 20 ns, 8 ns of settling and a 12 ns
+window of at least 18 cycles (see "Settling of the frequency benches on the
+drawn core"). A pushing run at tt with a 6 ps step read the slopes between
+supply points up to 0.56 MHz/V away from the 4 ps run (code 000 at 1.26 to
+1.32 V, 5.02 against 5.58 MHz/V), more than the 0.3 MHz/V allowed, so
+pushing stays at 4 ps.
 
 Spur runs at code 000 alone. The pushing bench reads code 000 pushing four to
 ten times more than code 111 at every corner (on the extracted core at tt,
@@ -602,10 +593,8 @@ already high the settling pulse does not fire and pg settles through the
 filter alone; the deck now disables at 600 and 760 ns. Open: at slow the
 stop latch can see en late, so the last high pulse stretched to 2.9 to
 3.4 ns in two slow runs (not a runt, but not a clean stop either); at
-power-up clk releases on a tank at 0.27 to 0.33 V, 45 to 55 % of the
-enabled amplitude, which the row passes only because its reference is the
-end of the run, and firing the settling pulse when ibias appears would fix
-that and shorten the bench; a re-enable within about 4 ns of a disable was
+power-up clk released on a tank at 0.27 to 0.33 V, 45 to 55 % of the
+enabled amplitude (since fixed, see "Power-up"); a re-enable within about 4 ns of a disable was
 not simulated. The startup deck without its kick at tt, code 111 (scratch),
 read t90 10.78 ns against 10.77 ns with it, the same release at 83.3 ns and
 no early edges or runts. At fast the CI run's startup post stopped on its
@@ -615,61 +604,216 @@ no figures at fast yet.
 The release logic costs simulation time: the buffer is now about 60 % of a
 whole-circuit run (the note on the time step).
 
-Open after the first run on the drawn core
-------------------------------------------
+First clean-clone run on the drawn core
+---------------------------------------
 
-A clean-clone CI run of the commit that brought the drawn core into the
-sign-off (started 2026-12-25 at 11:00) found two benches that do not settle
-in their windows, and the time that CI now needs.
+The clean-clone CI run of the commit that brought the drawn core into the
+sign-off (started 2026-12-25 at 11:00) took about two hours and ended SIGNOFF
+FAIL for both configurations. The whole circuit passed 12 of its 31 spec
+items; band had no value at slow (not settled, below), pushing stopped in
+ngspice at slow and did not settle at fast (36.7 ppm against 20 ppm over one
+window), and startup at fast stopped on its own settling check (21.6 ppm
+against 20 ppm over the last 80 ns of the run, where the tail gate still
+creeps). Both planted faults were caught. The core configuration passed DRC,
+LVS, extraction and its fault, and failed core_startup because its deck used
+vtc_coil, vtc_bias and vtc_decap, which have no layout, so the row counted
+only as met on the schematic. Per run folder, under eight parallel runs, band
+took 17.7 to 26.6 min, pushing 32 min, startup 41.5 to 53.9 min and powerup
+31.5 to 40.8 min.
 
-Band at slow (-20 C), code 111: the amplitude was 0.4980 V over the first
-five cycles of the window and 0.5031 V over the last five, 1.0 % apart
-against 0.2 %, so the run gave no figures. Its envelope read 0.4915 V at
-7.8 ns, 0.5019 V at 15.3 ns and then crept up by about 0.1 % every 8 ns to
-0.5031 V at 38 ns. Pushing at fast: the period moved by 36.7 ppm over one
-window against 20 ppm. The 8 ns of settling after the 2 pC kick had been
-checked on the frequency alone, at code 111 at tt and ss_pbcs, and it is too
-short at the corners, where the amplitude takes about 15 ns and then drifts.
-A scratch run of the same deck at slow, code 111, to 100 ns (6 ps, the
-band deck's seeds, 10 ns means) found the source. pg, pbias and vb held
-within 0.2 mV, but the on units' switch nodes, which start from their
-static level, fell from 59 to 50 mV with a time constant of about 30 ns, and
-the amplitude followed them from 0.5028 V (25 to 35 ns) to 0.5043 V (95 to
-105 ns), with the tail node 0.6 mV lower. The decks need the on units' nodes
-at their running level from the start, by a seed taken from a short run as
-for pg, or settling of several of those time constants before each window.
+What that run read on the extracted core before it ended: startup t90 5.67
+and 13.13 ns at tt and 17.50 and 46.31 ns at slow (codes 000 and 111); spur
+-68.26 dBc at tt, -72.32 at slow, -66.53 at fast; startup_mc t90 3.91 to
+4.27 ns; dutyloop overshoot 4.52 % at tt, 6.45 % at slow and 6.33 % at fast;
+buffer_mc duty 48.9 to 51.2 % over 20 seeds.
 
-Pushing at slow reached the bench's 60-minute limit with seven of its ten
-files written. Read from those files with the post script's measurement,
-code 000 gave 4.76 and 3.95 MHz/V up to 1.20 V and then fell by 1.26 MHz at
-1.26 V (20.96 MHz/V), where the amplitude was not settled either (0.249 %
-over the window), so that point too waits for the seeding above.
+Settling of the frequency benches on the drawn core
+---------------------------------------------------
 
-What that run had read by 12:10, on the extracted core: startup t90 5.67 and
-13.13 ns at tt and 17.50 and 46.31 ns at slow (codes 000 and 111), envelope
-at most 0.111 %, frequency 300 ns after enable within 11.3 ppm of settled,
-early_edges 0 and runt_pulses 0 at both; spur -68.26 dBc at tt, -72.32 at slow,
--66.53 at fast, and -67.50 dBc at the worst of the first three mismatch
-seeds; startup_mc t90 3.91 to 4.27 ns and envelope 0.57 to 0.67 % over four
-seeds; dutyloop overshoot 4.52 % at tt, 6.45 % at slow and 6.33 % at fast;
-buffer_mc duty 48.9 to 51.2 % over 20 seeds; band at tt and fast and at slow
-110 C complete, with the duty between 47.4 and 50.6 % and the tail's V_SD at
-least 283.6 mV.
+The first clean-clone run on the drawn core (2026-12-25, 11:00) found band at
+slow, code 111, not settled: the amplitude was 0.4980 V over the first five
+cycles of its 32 ns window and 0.5031 V over the last five, 1.0 % apart
+against 0.2 %. Two things were behind it. The fixed 2 pC kick put that tank
+at only 67 % of its running amplitude (0.335 V against 0.503 V), and at slow
+the weakest tank grows the rest of the way with a time constant near 2.2 ns.
+On top of that the on units' switch nodes start from their static level and
+settle to their running level with a time constant near 30 ns (59 to 50 mV
+in a 100 ns scratch run at slow, code 111), and the amplitude follows them by
+about 0.2 %.
 
-That run ended after about two hours (its spec check alone took 6682 s):
-SIGNOFF FAIL for both configurations. The whole circuit passed 12 of its 31
-spec items; the rest had no value at slow (band not settled; pushing stopped
-in ngspice with "timestep too small" in its operating point) or at fast
-(startup not settled, 21.6 ppm), besides the rows of parts not built yet. Both
-planted faults were caught. The core configuration passed DRC, LVS, extraction
-and its fault, and failed core_startup: its deck uses vtc_coil, vtc_bias and
-vtc_decap, which have no layout, so the row counts only as met on the
-schematic (t90 within the limit). That deck needs the drawn tank alone, or
-those cells listed with their reason.
+The band and pushing decks now size the kick for each code. Their two seed
+runs, at codes 000 and 111, read the tank's swing over the first cycle after
+a 2 pC kick and over the last cycle of the 8 ns run, and each code gets the
+charge that scales the one to the other, interpolated over the code between
+000 and 111. Each code then runs 20 ns, and the post reads a 12 ns window
+after 8 ns, at least 18 cycles, so the switch nodes' slow drift moves the
+amplitude by less than 0.1 % inside it. The first sizing read the first peak
+alone, which at code 111 misses the second half-cycle, and gave kicks up to
+50 % too large; the swing over the first 0.75 ns reads it right.
 
-Run times of that CI run, per run folder under eight parallel runs: band 17.7
-to 26.6 min, pushing 32 min, spur 6.2 to 6.9 min, buffer_mc 2.7 to 3.5 min,
-startup about 25 min and more. CI takes well over its 30 minutes. The
-buffer's release logic is about 60 % of every whole-circuit run (the note on
-the time step), so a lighter release is the largest saving within reach,
-beside shorter settling once the drift above is understood.
+Pushing at slow stopped in ngspice with "Transient op failed" at code 111,
+1.26 V in the CI run, and again in later runs at other points: the seeded
+operating point of a measured run (code 111, 1.14 V), the plain operating
+point at 1.26 V and 1.20 V, and the seeded one of a pg seed run at 1.14 V.
+A scratch deck with the seeds of the first of those reproduced it, and the
+same point converged with option noopiter, with the common-mode seed 2 mV
+higher, with reltol 1e-3 or with a shunt of 1e12 ohm from every node to
+ground (option rshunt). noopiter alone only moved the failures to other
+points, and so did rshunt, which the whole circuit's configuration keeps
+(rshunt = 1e12 adds 1 pA per volt at each node, far below the smallest bias
+current in the circuit, MPU's 2 uA into the buffer's activity node). One
+suspect is the buffer's duty loop, which with a still tank has no stable bias
+point (it relaxes near 55 MHz), so its operating point is an unstable
+equilibrium through a chain of inverters. Held at half the supply by .ic in
+every run, the averages gave no failure at slow, but they then start the
+loop off its running point: at fast the period drifted by up to 18 ppm over
+a window and the first supply point read 0.9 MHz high (pushing 22 MHz/V from
+1.08 to 1.14 V, against 9.7 with the loop free), and held only in the seed
+runs the failures came back. The pushing and spur decks therefore leave the
+loop free as before, and a pushing run at slow can still stop on an
+operating point; the band deck seeds the buffer's release and its averages
+in every run and its one plain operating point converged in every band run.
+Both tank nodes seeded at the same voltage failed at slow, code 000, 1.2 V,
+where the quad sits at its balance point, so the decks keep the 10 mV
+differential seed.
+
+Start-up and code steps in one run
+----------------------------------
+
+The startup bench now runs one code per run (``.param code=7``, and the
+sign-off's ``at = {code = [0]}`` rows add code 000), so the two codes run side
+by side. Each run enables at 5 ns with the tank's thermal kick and no seed,
+steps to the other end of the band at 310 ns and runs to 430 ns at a fixed
+10 ps step with trtol=40. The bankstep bench is folded in: the switch nodes'
+lowest voltage and settling are read after the enable edge and after the
+step. A second, seeded run at the starting code gives the settled frequency at
+the same step, so the frequency 300 ns after the edge is no longer compared
+with the end of the same run, where at fast the tail gate still crept by
+21.6 ppm over 80 ns. Its seeds are the running values read from the enable
+run before the step: the tank's common mode, the duty averages, pg landed as
+in the band deck, and the 14 switch nodes, each seeded at twice its running
+level less its level in a 12 ns trial run, because the kick's common-mode
+transient reaches them through the MIMs and they need about 30 ns to return.
+The post checks that the seeded run matches the enable run before its step
+(amplitude within 1 %, each switch node within 2 mV).
+
+Runs of the final deck (``signoff sim ... startup``, 2026-12-25), code 111
+unless marked:
+
+=================== ====== ======== ========= =========== ========= ==========
+run                 t90 ns envelope error ppm early/runt  switch V  settle ns
+=================== ====== ======== ========= =========== ========= ==========
+tt                  13.14  0.084 %  14.6      0 / 0       0.0553    54.3
+tt, code 000        5.73   0.059 %  46.6      0 / 0       0.0567    53.3
+slow                46.68  0.130 %  6.0       0 / 0       0.0398    55.5
+fast, code 000      5.15   0.081 %  6.5       0 / 0       0.0771    49.8
+=================== ====== ======== ========= =========== ========= ==========
+
+Failures on the way: ngspice's reset drops options set before it, so trtol
+and noopiter are set again after every reset (with trtol lost, 10 % of a
+core run's steps were rejected); op clears the save list, so a save follows
+it; a seeded run of 20 ns at slow, code 111, was not settled (0.252 %), so
+the settled run lasts 24 ns and is read from 12 ns. Open: at slow the seeded
+amplitude sits 0.43 % below the enable run's (0.5070 against 0.5092 V) while
+the frequency agrees within 6 ppm, and the enable run at tt, code 000, still
+rises by about 5 ppm per 20 ns at 300 ns, so part of its 46.6 ppm is that
+creep. The clk edges make the error control reject 5 to 14 % of the steps.
+
+Power-up
+--------
+
+At power-up with en already high the settling pulse never fired, so pg
+settled through R_F and C_F alone, the tank started about 300 ns (code 000)
+and 500 ns (code 111) after ibias at slow, and clk released on a tank at 45
+to 55 % of its enabled amplitude. vtc_bias now has a bias detector: node idle
+is high only while en is high and no bias current flows (MPH, 0.15/10 um from
+vdd, against MNK, a small copy of MNN on nbias), and MNH then keeps CD empty,
+so the pulse runs once the current appears. idle falls below 0.5 V at an
+ibias of 14 uA at tt, 17 uA at slow and 10 uA at fast (DC sweep of the bias
+cell), far above the pin's leakage. It draws 0.4 to 0.7 uA while enabled and
+nothing while disabled, and the pulse from an enable edge moved by 0.10 % at
+tt (189.74 against 189.93 ns in a whole-circuit enable run) and by at most
+0.28 % at slow and fast (bias and tail alone).
+
+The powerup bench runs one code per run with en high from the start, ibias
+stepped at 1 ns, no seed, a fixed 10 ps step with trtol=40, and the disable
+edge at 265.5 ns (code 000) and 330.6 ns (code 111), 55 ns after the latest
+release at slow. Runs of 2026-12-25 (``signoff sim ... powerup``):
+
+=========== ========= =================== ===========================
+run         release   tank at release     clk before the disable edge
+=========== ========= =================== ===========================
+tt, 000     119.0 ns  93.1 % of 0.723 V   146 ns
+tt, 111     147.1 ns  95.4 % of 0.591 V   184 ns
+slow, 000   210.1 ns  97.9 % of 0.712 V   55 ns
+slow, 111   274.7 ns  99.9 % of 0.502 V   56 ns
+fast, 000   107.3 ns  91.9 % of 0.663 V   158 ns
+fast, 111   132.0 ns  95.3 % of 0.567 V   199 ns
+=========== ========= =================== ===========================
+
+early_edges and runt_pulses were 0 in all six runs.
+
+The drawn core's own bench
+--------------------------
+
+signoff/veltankclock_core.toml lists the drawn cells alone (vtc_tank and its
+three parts). The coil comes in as a model through the configuration's
+spice include (netlist/vtc_coil_model.sp, the values of vtc_coil), since the
+kit has no inductor model, and benches/core_startup.sp has stand-ins for the
+cells without layout: the pbias diode and the vb branch of vtc_bias at its
+sizes on an ideal 50 uA sink, the settling pulse as a 196 ns source (vtc_bias
+alone gave 196, 200 and 190 ns at tt, slow and fast), the decoupling as
+740 pF with 0.65 ohm (an AC run of vtc_decap at tt), and the buffer's input
+as 26 fF a side. The enable edge is at 5 ns and a run stops once the post has
+36 ns after the growth at slow (70 ns at code 000, 100 ns at code 111). The
+post fails when the amplitude still grows by more than 0.5 % over that
+window, so a short window never reads an early t90. ``signoff run
+signoff/veltankclock_core.toml --only spec`` read t90 of 6.16 and 13.44 ns
+at tt, 18.32 and 47.24 ns at slow and 5.87 and 5.19 ns at fast (codes 000
+and 111), about 65 to 110 s of CPU per corner. A run without the kick at slow
+(250 ns) read 17.43 and 46.49 ns against 18.13 and 46.60 ns with it.
+
+Buffer benches
+--------------
+
+dutyloop now seeds the buffer like buffer_mc (release latches set, averages
+at half the supply), steps 0.2 uA into the clock average once at 70 ns and
+stops at 160 ns, at a 6 ps step with trtol=40. At tt the new deck read an
+overshoot of 4.41 % at 2 ps and 4.71 % at 6 ps (425 against 155 s of CPU).
+buffer_mc runs to 45 ns at 6 ps and reads its duty over the last 10 ns; at tt,
+sample 19, the duty read 49.337 % at 2 ps, 49.341 % at 6 ps and 49.373 % at
+10 ps, and stopping at 45 ns reads within 0.081 % of the duty at 80 ns on
+four samples. The planted duty fault still fails duty_mismatch: on a patched
+copy the worst of 20 samples read 40.843 %, six of them outside 45 to 55 %.
+
+Runt at the disable edge
+------------------------
+
+A powerup run at slow, code 000, with en falling at 380.55 ns gave a low pulse
+of 158.7 ps (30 % of the period) 1.2 ns after the edge. When en falls, the
+tank's common mode steps up and couples through the coupling capacitors
+(gate_p rose from 0.70 to 1.07 V within 0.5 ns), so the input pair runs into
+triode while the tank decays, and pass cleared only 2.0 ns after the edge,
+so clk ran on a distorted input for a few cycles. Two fixes alone did not
+remove the runt in the same run: MNR and MET fed from tail_gate, the delayed
+copy of nbias (124.0 ps), and a stronger clear of pass (126.7 ps), because the
+run latch fell only 70 ps before its clock-low window closed. The run latch
+is now about twice as strong (MPL0, MPL1 and MPL4 2 um, MNL4 1.5 um), so run
+falls in the clock-high half period in which en is sampled, pass clears in the
+next clock-low (q5_b's pull-up stack 3 um, pass's pull-down 3 um), and clk
+stops within 0.9 ns. MNR and MET stay on tail_gate, which equals nbias in
+steady state.
+
+Scratch runs with this buffer, en dropped 20 ns after a seeded start (band
+deck's seeds): at slow, four phases of en against clk ended with a last high
+pulse of 266 to 305 ps and the last clk edge 0.45 to 0.88 ns after en, and
+every pulse after the edge at least 49 % of the period; tt and fast ended at
+246 and 239 ps. The failing run above, with the new buffer and no seed, read
+runt_pulses 0 and its last edge 0.665 ns after en. A nominal buffer_mc run at
+tt read 50.135 % with the old buffer and 50.136 % with the new one. Open: at
+slow pass falls 15 to 20 ps after inv3 rises in three of six runs, which the
+NAND does not follow (clk moved by at most 75 mV), so the rule that pass
+falls only while inv3 is low holds there by the gate's delay rather than by
+a whole half period; a second latch stage would retime it. A bench that
+drops en at several phases of clk is not written; the powerup bench's single
+disable edge can miss a phase-dependent runt.

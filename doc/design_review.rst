@@ -158,8 +158,8 @@ faults that the benches hid.
        3300 ppm low 300 ns after enable.
      - serious
      - See the bank note in doc/design_notes.rst.
-     - the bankstep bench (switch_min_v, switch_settle_ns) at every corner,
-       the startup bench at codes 000 and 111
+     - switch_min_v and switch_settle_ns of the startup bench, from enable
+       and from code steps 000 to 111 and 111 to 000, at every corner
    * - 13
      - At every enable MT's channel charge stepped pg by about 19 mV, which
        the filter took more than 600 ns to remove. The frequency was
@@ -194,8 +194,51 @@ faults that the benches hid.
        of CI's 30 minutes.
      - serious
      - Band runs at 6 ps and pushing and spur at 4 ps, the same in every
-       run, with the step's frequency error measured; seed runs of 10 ns;
-       spur at code 000, which pushes most at every corner; the drawn core's
-       own start-up bench without the buffer.
-     - the time step note in doc/design_notes.rst, the CI time and bench
-       times in the README
+       run, with the step's frequency error measured; seed runs of 8 ns and
+       12 ns windows after a kick sized for each code; spur at code 000,
+       which pushes most at every corner; start-up and power-up one code a
+       run, so the sign-off runs them side by side, at a fixed 10 ps step;
+       the code steps read in the start-up runs; the drawn core's own
+       start-up bench without the buffer.
+     - the time step and settling notes in doc/design_notes.rst, the CI
+       time and bench times in the README
+   * - 17
+     - On the extracted core the first clean-clone run gave no band at slow
+       (code 111 still growing and drifting by 1.0 % over its window), no
+       pushing at slow (the operating point under the seeds did not
+       converge at code 111, 1.26 V) and no start-up at fast (its settled
+       reference, the end of the run, still crept by 21.6 ppm).
+     - serious
+     - A kick sized for each code from two seed runs, a 12 ns window after
+       8 ns; operating points that start with gmin stepping; the start-up
+       bench's settled frequency from a seeded run at the same step.
+     - band, pushing and startup rows at every corner; the settling note in
+       doc/design_notes.rst
+   * - 18
+     - At power-up with en already high the tail's settling pulse did not
+       fire, so the tank grew on the filter's 350 ns time constant and clk
+       released on a tank at 45 to 55 % of its amplitude.
+     - moderate
+     - A bias detector in vtc_bias holds the pulse's timing capacitor empty
+       while en is high and no bias current flows, so the pulse also runs
+       when the current appears.
+     - powerup rows at codes 000 and 111 at every corner; the release note
+       in doc/design_notes.rst
+   * - 19
+     - The drawn core's start-up bench used the undrawn coil, bias and
+       decoupling cells, so its row counted only as met on the schematic.
+     - moderate
+     - The core configuration lists the drawn cells alone; the coil is a
+       model included by the configuration, and the bench has stand-ins of
+       the bias and decoupling at the cells' sizes and values.
+     - core_startup at every corner in signoff/veltankclock_core.toml
+   * - 20
+     - At slow, code 000, a disable edge at one phase of clk gave a low pulse
+       of 30 % of the period: the tank's common-mode step at disable drove
+       the buffer's input pair into triode while its stop latch was still
+       waiting for a clock-low window.
+     - serious
+     - A stronger run latch and pass clear stop clk within 0.9 ns, and the
+       pair's bias mirror and error tail follow the delayed tail_gate.
+     - powerup_runt_pulses at codes 000 and 111 at every corner; scratch
+       runs at four phases (doc/design_notes.rst, runt at the disable edge)

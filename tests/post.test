@@ -92,16 +92,16 @@ set bandDuty {49.0 48.5 51.0 50.5 47.0 52.0 50.0 49.5}
 proc bandSet {name frequencies} {
     global bandDuty
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 34e-9]
+    set t [cases::grid 4e-12 14e-9]
     set omega [expr {2.0 * acos(-1.0) * 1e6}]
     foreach code {000 001 010 011 100 101 110 111} frequency $frequencies duty $bandDuty {
         set value [scan $code %b]
         set amplitude [expr {0.8 - 0.01 * $value}]
         set tank [lmap time $t {
             set level $amplitude
-            if {$value == 3 && $time > 14e-9 && $time < 17e-9} {
+            if {$value == 3 && $time > 6e-9 && $time < 9e-9} {
                 set level 0.7
-            } elseif {($value == 6 && $time < 3.1e-9) || ($value == 7 && $time > 32.9e-9)} {
+            } elseif {($value == 6 && $time < 3.1e-9) || ($value == 7 && $time > 12.9e-9)} {
                 set level [expr {0.996 * $amplitude}]
             }
             expr {$level * sin($omega * $frequency * $time + 0.3)}
@@ -157,7 +157,7 @@ test "post band: a missing code fails" {
 
 test "post band: a missing vector fails" {
     set folder [cases::folder band_vector]
-    set t [cases::grid 4e-12 34e-9]
+    set t [cases::grid 4e-12 14e-9]
     lassign [tankPair $t 2e9 0.8] outp outn
     foreach code {000 001 010 011 100 101 110 111} {
         cases::write [file join $folder band_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn]
@@ -168,7 +168,7 @@ test "post band: a missing vector fails" {
 test "post band: a growing tank fails" {
     global bandFalling
     set folder [copyFolder $bandFalling band_growing band_c010.raw]
-    set t [cases::grid 4e-12 34e-9]
+    set t [cases::grid 4e-12 14e-9]
     set tank [lmap time $t value [cases::sine $t 2025e6 1.0 0.3] {expr {0.8 * (1.0 + 1e7 * $time) * $value}}]
     lassign [cases::pair $tank 0.6] outp outn
     set other [wave::raw [file join $bandFalling band_c010.raw]]
@@ -178,16 +178,16 @@ test "post band: a growing tank fails" {
     failedWith [runPost band $folder] "wave: amplitude not settled*"
 }
 
-test "post band: fewer than 50 cycles in the window fails" {
+test "post band: fewer than 18 cycles in the window fails" {
     global bandFalling
     set folder [copyFolder $bandFalling band_short band_c111.raw]
-    set t [cases::grid 4e-12 34e-9]
-    lassign [tankPair $t 1.5e9 0.72] outp outn
+    set t [cases::grid 4e-12 14e-9]
+    lassign [tankPair $t 1.2e9 0.72] outp outn
     set other [wave::raw [file join $bandFalling band_c111.raw]]
     dict set other v(outp) $outp
     dict set other v(outn) $outn
     cases::write [file join $folder band_c111.raw] $other
-    failedWith [runPost band $folder] "wave: 4? whole cycles between*at least 50 needed"
+    failedWith [runPost band $folder] "wave: 1? whole cycles between*at least 18 needed"
 }
 
 # Pushing
@@ -208,7 +208,7 @@ proc pushingFrequency {code millivolts} {
 proc pushingSet {name} {
     global pushingSupplies
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 34e-9]
+    set t [cases::grid 4e-12 14e-9]
     foreach code {000 111} {
         foreach millivolts $pushingSupplies {
             lassign [tankPair $t [expr {[pushingFrequency $code $millivolts] * 1e6}] 0.8] outp outn
@@ -246,12 +246,12 @@ test "post pushing: a truncated file fails" {
 # The ripple and the modulation start at 25 ns, as in the bench
 proc spurSet {name levels ripples} {
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 60e-9]
+    set t [cases::grid 4e-12 50e-9]
     foreach code {000} level $levels ripple $ripples {
         set beta [expr {2.0 * pow(10.0, $level / 20.0)}]
-        set tank [cases::modulated $t 1.8e9 0.8 $beta 100e6 0.9 25e-9]
+        set tank [cases::modulated $t 1.8e9 0.8 $beta 100e6 0.9 16e-9]
         lassign [cases::pair $tank 0.6] outp outn
-        set vdd [cases::supply $t 1.2 $ripple 100e6 25e-9 0.003]
+        set vdd [cases::supply $t 1.2 $ripple 100e6 16e-9 0.003]
         cases::write [file join $folder spur_c$code.raw] \
             [dict create time $t v(outp) $outp v(outn) $outn v(vdd) $vdd]
     }
@@ -281,7 +281,7 @@ test "post spur: a run that stops before the fit window closes fails" {
     global spurFolder
     set folder [copyFolder $spurFolder spur_short spur_c000.raw]
     set vectors [wave::raw [file join $spurFolder spur_c000.raw]]
-    set last [lsearch -sorted -real -bisect [dict get $vectors time] 50e-9]
+    set last [lsearch -sorted -real -bisect [dict get $vectors time] 40e-9]
     foreach name [dict keys $vectors] {
         dict set vectors $name [lrange [dict get $vectors $name] 0 $last]
     }
@@ -291,12 +291,12 @@ test "post spur: a run that stops before the fit window closes fails" {
 
 # Startup
 
-# The enable edge is at 20.5 ns at mid level. The tank amplitude ramps from
-# there to its final value, so it reaches 90 % at nine tenths of the ramp, and
-# from 50 ns it carries amplitude modulation at 12.5 MHz. The frequency sits
-# low by a known share until 330 ns and at 1.8 GHz after, so the window that
-# ends 300 ns after the edge reads exactly that share. clk starts at release
-# with the pulses listed in changes cut short.
+# A tank of one code as the startup_mc deck writes it. The enable edge is at
+# 20.5 ns at mid level. The tank amplitude ramps from there to its final
+# value, so it reaches 90 % at nine tenths of the ramp, and from 50 ns it
+# carries amplitude modulation at 12.5 MHz. The frequency sits low by a known
+# share until late and at 1.8 GHz after. clk starts at release with the pulses
+# listed in changes cut short.
 proc startupFile {folder code amplitude ramp modulation offset {stop 420e-9} {edges 1} {late 330e-9} {release 60e-9} {changes {}}} {
     set t [cases::grid 10e-12 $stop]
     set pi [expr {acos(-1.0)}]
@@ -327,72 +327,240 @@ proc startupFile {folder code amplitude ramp modulation offset {stop 420e-9} {ed
         v(clk) $clk v(vdd) [cases::constant $t 1.2]]
 }
 
-proc startupSet {name args} {
+# The enable run: en rises at 5.5 ns (mid level) and the code steps to its
+# complement at 310 ns. The tank, at 2 GHz unless set, has an amplitude that
+# ramps from the enable edge to 0.6 V, so it reaches 90 % at nine tenths of
+# the ramp, and from 50 ns it carries amplitude modulation at 12.5 MHz. Its
+# tops are clipped flat, so the sampled peaks carry no error from the sample
+# grid. The frequency sits low by a known share until 320 ns, so the window
+# that ends 300 ns after the edge reads exactly that share against the seeded
+# run. clk starts at release with the pulses listed in clock cut short. Every
+# switch node swings 0.3 V about 0.6 V except where a dip {node from to level}
+# sets its level for a while. The seeded run holds the final state for 24 ns.
+proc startupRun {name args} {
+    set options [dict merge {
+        code 111 frequency 2e9 ramp 20e-9 modulation 0.01 offset 150e-6 stop 430e-9 step 310e-9 skew 0.0
+        en {0 0 5e-9 0 6e-9 1.2} release 60e-9 clock {}
+        dips {a1 5.5e-9 60e-9 0.4 b7 310e-9 340e-9 0.32 a1 310e-9 380e-9 0.5} creep 0
+        seededAmplitude 0.6 seededDrift 0.0 seededShift {}
+    } $args]
+    dict with options {}
     set folder [cases::folder $name]
-    startupFile $folder 000 0.8 10e-9 0.01 150e-6 {*}$args
-    startupFile $folder 111 0.6 20e-9 0.005 300e-6
+    set pi [expr {acos(-1.0)}]
+    set omegaM [expr {2.0 * $pi * 12.5e6}]
+
+    set t [cases::grid 25e-12 $stop]
+    set tank [lmap time $t {
+        set share [expr {min(1.0, max(1e-3, ($time - 5.5e-9) / $ramp))}]
+        if {$time > 50e-9} {
+            set share [expr {$share * (1.0 + $modulation * sin($omegaM * ($time - 50e-9)))}]
+        }
+        set cycles [expr {$frequency * ($time - $offset * min($time, 320e-9))}]
+        expr {0.6 * $share * [startupClip [expr {2.0 * $pi * $cycles + 0.3}]]}
+    }]
+    lassign [cases::pair $tank 0.45] outp outn
+    set vectors [dict create time $t v(outp) $outp v(outn) $outn v(en) [startupPwl $t $en]]
+    foreach bit [split $code ""] name {d2 d1 d0} {
+        set from [expr {1.2 * $bit}]
+        set to [expr {1.2 * (1 - $bit)}]
+        if {$step eq ""} {
+            set points [list 0 $from]
+        } else {
+            set at [expr {$name eq "d0" ? $step + $skew : $step}]
+            set points [list 0 $from $at $from [expr {$at + 50e-12}] $to]
+        }
+        dict set vectors v($name) [startupPwl $t $points]
+    }
+    if {$release eq ""} {
+        dict set vectors v(clk) [cases::constant $t 0.0]
+    } else {
+        dict set vectors v(clk) [cases::edgeClock $t [cases::clockEdges $release $stop $clock $frequency]]
+    }
+    dict set vectors v(vdd) [cases::constant $t 1.2]
+    dict for {node values} [startupNodes $t $frequency $dips $creep] {
+        dict set vectors v($node) $values
+    }
+    cases::write [file join $folder startup.raw] $vectors
+
+    set t [cases::grid 25e-12 24e-9]
+    set tank [lmap time $t {
+        expr {$seededAmplitude * [startupClip [expr {2.0 * $pi * $frequency * $time * (1.0 + $seededDrift * $time / 24e-9) + 0.3}]]}
+    }]
+    lassign [cases::pair $tank 0.45] outp outn
+    set vectors [dict create time $t v(outp) $outp v(outn) $outn]
+    dict for {node values} [startupNodes $t $frequency $seededShift 0] {
+        dict set vectors v($node) $values
+    }
+    cases::write [file join $folder startup_settled.raw] $vectors
     return $folder
 }
 
-set startupFolder [startupSet startup]
+# A sine clipped flat at its tops
+proc startupClip {phase} {
+    expr {max(-1.0, min(1.0, 1.25 * sin($phase)))}
+}
 
-test "post startup: start-up time, envelope ripple and frequency error of known runs" {
+# Piecewise-linear values through {time value} points, flat after the last
+proc startupPwl {t points} {
+    set segments {}
+    foreach {start low} [lrange $points 0 end-2] {end high} [lrange $points 2 end] {
+        lappend segments $start $low $end $high
+    }
+    lmap time $t {
+        set value [lindex $points end]
+        foreach {start low end high} $segments {
+            if {$time < $start} {
+                set value $low
+                break
+            }
+            if {$time < $end} {
+                set value [expr {$low + ($high - $low) * ($time - $start) / ($end - $start)}]
+                break
+            }
+        }
+        set value
+    }
+}
+
+# The fourteen switch nodes on the tank's carrier, a and b in opposite phase,
+# with a sample on every peak at 2 GHz. A dip with a level sets it over its
+# span, one with a shift alone {node shift} moves the node throughout, and
+# creep lifts a2 by 0.1 V over the last 30 ns of a 430 ns run.
+proc startupNodes {t frequency dips creep} {
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set nodes [dict create]
+    foreach unit {1 2 3 4 5 6 7} {
+        foreach node [list a$unit b$unit] sign {1.0 -1.0} {
+            set spans {}
+            set shift 0.0
+            if {[llength $dips] == 2} {
+                if {[lindex $dips 0] eq $node} {
+                    set shift [lindex $dips 1]
+                }
+            } else {
+                foreach {dipNode from to level} $dips {
+                    if {$dipNode eq $node} {
+                        lappend spans $from $to $level
+                    }
+                }
+            }
+            dict set nodes $node [lmap time $t {
+                set level [expr {0.6 + $shift}]
+                foreach {from to dip} $spans {
+                    if {$time >= $from && $time < $to} {
+                        set level $dip
+                    }
+                }
+                if {$creep && $node eq "a2"} {
+                    set level [expr {$level + 0.1 * max(0.0, ($time - 400e-9) / 30e-9)}]
+                }
+                expr {$level + $sign * 0.3 * sin($omega * $time)}
+            }]
+        }
+    }
+    return $nodes
+}
+
+set startupFolder [startupRun startup]
+
+test "post startup: known start-up, frequency error and switch nodes, the worst after the code step" {
     global startupFolder
     set result [runPost startup $startupFolder]
     succeeded $result
-    nearAll [figures $result t90_ns] {9.0 18.0} 0.05 t90_ns
-    nearAll [figures $result envelope_pp_pct] {2.0 1.0} 0.1 envelope_pp_pct
-    nearAll [figures $result frequency_error_ppm] {150.0 300.0} 3.0 frequency_error_ppm
+    nearAll [figures $result t90_ns] 18.0 0.1 t90_ns
+    nearAll [figures $result envelope_pp_pct] 2.0 0.1 envelope_pp_pct
+    nearAll [figures $result frequency_error_ppm] 150.0 3.0 frequency_error_ppm
     same [figures $result early_edges] 0 early_edges
     same [figures $result runt_pulses] 0 runt_pulses
+    nearAll [figures $result switch_min_v] 0.02 0.001 switch_min_v
+    nearAll [figures $result switch_settle_ns] 70.0 1.5 switch_settle_ns
 }
 
-# The tank passes half its amplitude at 25.5 ns at code 000 and at 30.5 ns
-# at code 111, and the clock edges lie 278 ps apart, the nearest 0.12 ns
-# from those points
-proc releaseSet {name release000 changes000 release111 changes111} {
-    set folder [cases::folder $name]
-    startupFile $folder 000 0.8 10e-9 0.01 150e-6 420e-9 1 330e-9 $release000 $changes000
-    startupFile $folder 111 0.6 20e-9 0.005 300e-6 420e-9 1 330e-9 $release111 $changes111
-    return $folder
+test "post startup: the worst switch node after the enable edge, stepping up from code 000" {
+    set result [runPost startup [startupRun startup_up code 000 ramp 10e-9 modulation 0.005 offset 300e-6 \
+        dips {a1 5.5e-9 100e-9 0.31 b7 310e-9 330e-9 0.4}]]
+    succeeded $result
+    nearAll [figures $result t90_ns] 9.0 0.1 t90_ns
+    nearAll [figures $result envelope_pp_pct] 1.0 0.1 envelope_pp_pct
+    nearAll [figures $result frequency_error_ppm] 300.0 3.0 frequency_error_ppm
+    nearAll [figures $result switch_min_v] 0.01 0.001 switch_min_v
+    nearAll [figures $result switch_settle_ns] 94.5 1.5 switch_settle_ns
 }
 
-test "post startup: early edges and runt pulses, the worst of the two codes in both orders" {
-    set result [runPost startup [releaseSet startup_early000 22.6e-9 {} 60e-9 {}]]
+# 10 ns holds 18.5 cycles at 1.85 GHz, so a plain mean over each half of the
+# last 20 ns would differ by several mV on a settled node
+test "post startup: switch-node levels over whole cycles of a 1.85 GHz carrier" {
+    set result [runPost startup [startupRun startup_carrier frequency 1.85e9]]
     succeeded $result
-    same [figures $result early_edges] 11 "early_edges with code 000 released early"
-    set result [runPost startup [releaseSet startup_early111 60e-9 {} 25.1e-9 {}]]
+    nearAll [figures $result switch_min_v] 0.02 0.005 switch_min_v
+    nearAll [figures $result switch_settle_ns] 70.0 1.0 switch_settle_ns
+}
+
+# The tank passes half its amplitude at 15.5 ns, and clk released at
+# 12.375 ns has 13 edges before it, the nearest 0.125 ns away. The runt at
+# pulse 1040 comes after the code step, where a restart is allowed.
+test "post startup: early edges and runt pulses up to the code step" {
+    set result [runPost startup [startupRun startup_early release 12.375e-9]]
     succeeded $result
-    same [figures $result early_edges] 20 "early_edges with code 111 released early"
-    set result [runPost startup [releaseSet startup_runt000 60e-9 {0 0.3 41 0.36} 60e-9 {}]]
+    same [figures $result early_edges] 13 early_edges
+    same [figures $result runt_pulses] 0 runt_pulses
+    set result [runPost startup [startupRun startup_runts clock {0 0.3 41 0.36 1040 0.3}]]
     succeeded $result
-    same [figures $result runt_pulses] 2 "runt_pulses with runts at code 000"
-    same [figures $result early_edges] 0 "early_edges with runts at code 000"
-    set result [runPost startup [releaseSet startup_runt111 60e-9 {4 0.44} 60e-9 {0 0.36}]]
-    succeeded $result
-    same [figures $result runt_pulses] 1 "runt_pulses with a runt at code 111"
+    same [figures $result early_edges] 0 early_edges
+    same [figures $result runt_pulses] 2 runt_pulses
 }
 
 test "post startup: a clock that never releases fails" {
-    failedWith [runPost startup [releaseSet startup_held 60e-9 {} "" {}]] "wave: code 111: clk has 0 rising edges*never released"
+    failedWith [runPost startup [startupRun startup_held release ""]] "wave: clk has 0 rising edges*never released"
 }
 
 test "post startup: two enable edges fail" {
-    failedWith [runPost startup [startupSet startup_twice 420e-9 2]] "wave: code 000: 2 rising enable edges, exactly one expected"
+    failedWith [runPost startup [startupRun startup_twice en {0 0 5e-9 0 6e-9 1.2 100e-9 1.2 100.1e-9 0 101e-9 0 101.1e-9 1.2}]] \
+        "wave: before the code step: 2 rising enable edges, exactly one expected"
 }
 
-test "post startup: a run too short for a settled reference fails" {
-    failedWith [runPost startup [startupSet startup_short 355e-9 1 200e-9]] "wave: code 000: the run ends * after the settling point, too short*"
+test "post startup: en falling after the enable edge fails" {
+    failedWith [runPost startup [startupRun startup_disabled en {0 0 5e-9 0 6e-9 1.2 400e-9 1.2 401e-9 0}]] \
+        "wave: en falls to 0.000 V after the enable edge, and must stay high"
 }
 
-test "post startup: a frequency still moving at the end fails" {
-    failedWith [runPost startup [startupSet startup_drifting 420e-9 1 380e-9]] "wave: period not settled*"
+test "post startup: a run without a code step fails" {
+    failedWith [runPost startup [startupRun startup_nostep step ""]] "wave: no code step: the code stays at 111"
 }
 
-test "post startup: a missing file fails" {
-    set folder [cases::folder startup_missing]
-    startupFile $folder 000 0.8 10e-9 0.01 150e-6
-    failedWith [runPost startup $folder] "wave: no raw file *startup_c111.raw"
+test "post startup: bits stepping 2 ns apart fail" {
+    failedWith [runPost startup [startupRun startup_skew skew 2e-9]] "wave: the bits of the code step lie more than 1 ns apart"
+}
+
+test "post startup: a code step before the settling point fails" {
+    failedWith [runPost startup [startupRun startup_early_step step 250e-9]] \
+        "wave: the code step at 250.0 ns comes before the point 300 ns after the enable edge"
+}
+
+test "post startup: a switch node still moving at the end fails" {
+    failedWith [runPost startup [startupRun startup_creep creep 1]] "wave: a2 still moves at 430.0 ns*"
+}
+
+test "post startup: a seeded run that drifts fails" {
+    failedWith [runPost startup [startupRun startup_drift seededDrift 1e-4]] "wave: seeded run: period not settled*"
+}
+
+test "post startup: a seeded run away from the enable run's state fails" {
+    failedWith [runPost startup [startupRun startup_amplitude seededAmplitude 0.612]] \
+        "wave: seeded run: amplitude 0.6120 V against 0.6* V before the code step, more than 1.0 % apart"
+    failedWith [runPost startup [startupRun startup_shift seededShift {b3 -0.005}]] \
+        "wave: seeded run: b3 at 0.59?? V against 0.600? V before the code step, more than 2 mV apart"
+}
+
+test "post startup: a missing or truncated run fails" {
+    global startupFolder
+    failedWith [runPost startup [copyFolder $startupFolder startup_missing startup_settled.raw]] \
+        "wave: no raw file *startup_settled.raw"
+    failedWith [runPost startup [copyFolder $startupFolder startup_missing_run startup.raw]] \
+        "wave: no raw file *startup.raw"
+    set folder [copyFolder $startupFolder startup_truncated]
+    cases::truncate [file join $folder startup.raw] 800
+    failedWith [runPost startup $folder] "wave: *truncated*"
 }
 
 # Start-up of one mismatch sample
@@ -435,24 +603,22 @@ test "post buffer_mc: a missing file fails" {
 
 # Duty loop
 
-# clk at 1.8 GHz whose duty starts at 50 % and answers the steps of the
-# disturbance at 160 ns and 260 ns as second-order loops of damping zeta at
-# 30 MHz, by the given steps in percent
-proc dutyloopSet {name rise fall {zetaRise 0.5} {zetaFall 0.35}} {
+# clk at 1.8 GHz whose duty starts at 50 % and answers the step of the
+# disturbance at 70 ns as a second-order loop of damping zeta at 40 MHz, by
+# the given step in percent, up to the deck's stop at 160 ns
+proc dutyloopSet {name step {zeta 0.5}} {
     set folder [cases::folder $name]
-    set t [cases::grid 4e-12 360e-9]
+    set t [cases::grid 4e-12 160e-9]
     set period [expr {1.0 / 1.8e9}]
-    set omega [expr {2.0 * acos(-1.0) * 30e6}]
+    set omega [expr {2.0 * acos(-1.0) * 40e6}]
     set edges {}
-    for {set start 0.1e-9} {$start + $period < 360e-9} {set start [expr {$start + $period}]} {
+    for {set start 0.1e-9} {$start + $period < 160e-9} {set start [expr {$start + $period}]} {
         set duty 50.0
-        foreach step [list $rise $fall] at {160e-9 260e-9} zeta [list $zetaRise $zetaFall] {
-            set elapsed [expr {$start - $at}]
-            if {$elapsed > 0.0} {
-                set damped [expr {$omega * sqrt(1.0 - $zeta * $zeta)}]
-                set duty [expr {$duty + $step * (1.0 - exp(-$zeta * $omega * $elapsed)
-                    / sqrt(1.0 - $zeta * $zeta) * sin($damped * $elapsed + acos($zeta)))}]
-            }
+        set elapsed [expr {$start - 70e-9}]
+        if {$elapsed > 0.0} {
+            set damped [expr {$omega * sqrt(1.0 - $zeta * $zeta)}]
+            set duty [expr {$duty + $step * (1.0 - exp(-$zeta * $omega * $elapsed)
+                / sqrt(1.0 - $zeta * $zeta) * sin($damped * $elapsed + acos($zeta)))}]
         }
         lappend edges $start [expr {$start + $duty / 100.0 * $period}]
     }
@@ -462,20 +628,20 @@ proc dutyloopSet {name rise fall {zetaRise 0.5} {zetaFall 0.35}} {
 }
 
 test "post dutyloop: overshoot of known steps up and down" {
-    set result [runPost dutyloop [dutyloopSet dutyloop 0.7 -0.7]]
+    set result [runPost dutyloop [dutyloopSet dutyloop 0.7 0.5]]
     succeeded $result
-    nearAll [figures $result overshoot_pct] {16.3 30.9} 0.3 overshoot_pct
-    set result [runPost dutyloop [dutyloopSet dutyloop_swapped -0.7 0.7 0.35 0.5]]
+    nearAll [figures $result overshoot_pct] 16.3 0.3 overshoot_pct
+    set result [runPost dutyloop [dutyloopSet dutyloop_down -0.7 0.35]]
     succeeded $result
-    nearAll [figures $result overshoot_pct] {30.9 16.3} 0.3 overshoot_pct
+    nearAll [figures $result overshoot_pct] 30.9 0.3 overshoot_pct
 }
 
 test "post dutyloop: a loop still ringing at the end fails" {
-    failedWith [runPost dutyloop [dutyloopSet dutyloop_ringing 0.7 -0.7 0.5 0.05]] "wave: step at 260 ns: not settled after the step*"
+    failedWith [runPost dutyloop [dutyloopSet dutyloop_ringing -0.7 0.05]] "wave: step at 70 ns: not settled after the step*"
 }
 
 test "post dutyloop: a step too small to judge fails" {
-    failedWith [runPost dutyloop [dutyloopSet dutyloop_small 0.05 -0.7]] "wave: the step at 160 ns moves the duty by *too little to judge"
+    failedWith [runPost dutyloop [dutyloopSet dutyloop_small 0.05]] "wave: the step at 70 ns moves the duty by *too little to judge"
 }
 
 test "post dutyloop: a missing file fails" {
@@ -488,8 +654,8 @@ test "post dutyloop: a missing file fails" {
 # tank grows from 40 ns to 0.6 V at 60 ns, so it passes half at 50 ns, and
 # rings down after the disable edge. clk runs from release to stop with the
 # pulses listed in changes cut short, and ends high when extra is 1.
-proc powerupFile {folder code release {stop 151e-9} {changes {}} {extra 0}} {
-    set t [cases::grid 5e-12 170e-9]
+proc powerupFile {folder release {stop 151e-9} {changes {}} {extra 0} {end 170e-9}} {
+    set t [cases::grid 5e-12 $end]
     set tank [lmap time $t value [cases::sine $t 1.8e9 0.6 0.3] {
         set share [expr {min(1.0, max(0.0, ($time - 40e-9) / 20e-9))}]
         if {$time > 150.5e-9} {
@@ -508,48 +674,68 @@ proc powerupFile {folder code release {stop 151e-9} {changes {}} {extra 0}} {
         }
         set clk [cases::edgeClock $t $edges]
     }
-    cases::write [file join $folder powerup_c$code.raw] [dict create time $t v(outp) $outp v(outn) $outn \
+    cases::write [file join $folder powerup.raw] [dict create time $t v(outp) $outp v(outn) $outn \
         v(en) $en v(clk) $clk v(vdd) [cases::constant $t 1.2]]
 }
 
-# clk edges lie 278 ps apart from 45.1 ns, the nearest 0.1 ns from 50 ns
-proc powerupSet {name release000 release111 args} {
+proc powerupCase {name args} {
     set folder [cases::folder $name]
-    powerupFile $folder 000 $release000 {*}$args
-    powerupFile $folder 111 $release111
+    powerupFile $folder {*}$args
     return $folder
 }
 
-test "post powerup: early edges of either code in both orders" {
-    set result [runPost powerup [powerupSet powerup_clean 70e-9 70e-9]]
+# Release time, tank share at release in percent and settled amplitude from the note
+proc powerupRelease {result} {
+    if {![regexp {clk released at (\S+) ns on a tank at (\S+) % of its settled (\S+) V} [dict get $result output] -> release share amplitude]} {
+        error "no release note in '[dict get $result output]'"
+    }
+    list $release $share $amplitude
+}
+
+# clk edges lie 278 ps apart from 45.1 ns, the nearest 0.1 ns from 50 ns,
+# where the tank stands at a quarter of its settled amplitude
+test "post powerup: early edges and the tank at release" {
+    set result [runPost powerup [powerupCase powerup_clean 70e-9]]
     succeeded $result
-    same [figures $result early_edges] 0 "early_edges of clean runs"
-    same [figures $result runt_pulses] 0 "runt_pulses of clean runs"
-    set result [runPost powerup [powerupSet powerup_early000 45.1e-9 70e-9]]
+    same [figures $result early_edges] 0 "early_edges of a clean run"
+    same [figures $result runt_pulses] 0 "runt_pulses of a clean run"
+    lassign [powerupRelease $result] release share amplitude
+    near $release 70.0 0.01 "release time in ns"
+    near $share 100.0 1.0 "tank share at a late release"
+    near $amplitude 0.6 0.005 "settled amplitude"
+
+    set result [runPost powerup [powerupCase powerup_early 45.1e-9]]
     succeeded $result
-    same [figures $result early_edges] 18 "early_edges with code 000 early"
-    set result [runPost powerup [powerupSet powerup_early111 70e-9 45.1e-9]]
-    succeeded $result
-    same [figures $result early_edges] 18 "early_edges with code 111 early"
+    same [figures $result early_edges] 18 "early_edges of an early release"
+    same [figures $result runt_pulses] 0 "runt_pulses of an early release"
+    lassign [powerupRelease $result] release share
+    near $release 45.1 0.01 "release time in ns"
+    near $share 25.5 1.5 "tank share at an early release"
 }
 
 test "post powerup: a runt at the disable edge counts" {
-    set result [runPost powerup [powerupSet powerup_runt 70e-9 70e-9 151e-9 {288 0.3}]]
+    set result [runPost powerup [powerupCase powerup_runt 70e-9 151e-9 {288 0.3}]]
     succeeded $result
     same [figures $result runt_pulses] 1 "runt_pulses with the last high pulse cut"
+    same [figures $result early_edges] 0 "early_edges with the last high pulse cut"
 }
 
 test "post powerup: clk left high after the disable edge fails" {
-    failedWith [runPost powerup [powerupSet powerup_high 70e-9 70e-9 151e-9 {} 1]] "wave: code 000: clk has not settled low*"
-    failedWith [runPost powerup [powerupSet powerup_late 70e-9 70e-9 160e-9]] "wave: code 000: clk has not settled low*"
+    failedWith [runPost powerup [powerupCase powerup_high 70e-9 151e-9 {} 1]] "wave: clk has not settled low*"
+    failedWith [runPost powerup [powerupCase powerup_late 70e-9 160e-9]] "wave: clk has not settled low*"
 }
 
 test "post powerup: a clock that never releases fails" {
-    failedWith [runPost powerup [powerupSet powerup_held "" 70e-9]] "wave: code 000: clk has 0 rising edges*never released"
+    failedWith [runPost powerup [powerupCase powerup_held ""]] "wave: clk has 0 rising edges*never released"
 }
 
-test "post powerup: a missing file fails" {
-    set folder [cases::folder powerup_missing]
-    powerupFile $folder 000 70e-9
-    failedWith [runPost powerup $folder] "wave: no raw file *powerup_c111.raw"
+test "post powerup: a run that stops too soon after the disable edge fails" {
+    failedWith [runPost powerup [powerupCase powerup_short 70e-9 151e-9 {} 0 158e-9]] "wave: the run ends * after the disable edge, too short*"
+}
+
+test "post powerup: a missing or truncated run fails" {
+    failedWith [runPost powerup [cases::folder powerup_missing]] "wave: no raw file *powerup.raw"
+    set folder [powerupCase powerup_truncated 70e-9]
+    cases::truncate [file join $folder powerup.raw] 800
+    failedWith [runPost powerup $folder] "wave: *truncated*"
 }

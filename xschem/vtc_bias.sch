@@ -84,7 +84,7 @@ C {capa.sym} 940 220 0 0 {name=Cwire_en_b value=2f m=1}
 C {lab_pin.sym} 940 190 0 1 {name=l37 lab=en_b}
 C {lab_pin.sym} 940 250 0 1 {name=l38 lab=vss}
 T {wire estimate} 990 265 0 0 0.2 0.2 {}
-T {Settling pulse: settle is high for about 190 ns after en rises, while vtc_tail joins pg to pbias} 0 400 0 0 0.3 0.3 {}
+T {Settling pulse: settle is high for about 190 ns after en rises or the bias current appears, while vtc_tail joins pg to pbias} 0 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 520 0 0 {name=MPD l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 490 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 80 520 0 0 {name=l40 lab=pbias}
@@ -160,4 +160,38 @@ C {lab_pin.sym} 940 1030 0 1 {name=l86 lab=vss}
 C {capa.sym} 1360 1000 0 0 {name=Cwire_settle_b value=2f m=1}
 C {lab_pin.sym} 1360 970 0 1 {name=l87 lab=settle_b}
 C {lab_pin.sym} 1360 1030 0 1 {name=l88 lab=vss}
+C {capa.sym} 1780 1000 0 0 {name=Cwire_idle value=2f m=1}
+C {lab_pin.sym} 1780 970 0 1 {name=l93 lab=idle}
+C {lab_pin.sym} 1780 1030 0 1 {name=l94 lab=vss}
 T {wire estimate} 150 1045 0 0 0.2 0.2 {}
+T {Bias detector: idle is high while en is high and no bias current flows, and MNH then keeps CD empty} 0 1140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1260 0 0 {name=MPH l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1230 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 80 1260 0 0 {name=l96 lab=en_b}
+C {lab_pin.sym} 120 1290 0 1 {name=l97 lab=idle}
+C {lab_pin.sym} 120 1260 0 1 {name=l98 lab=vdd}
+T {MPH: the weakest pull-up the kit draws (0.15u at 10u), 0.4 to 0.7 uA
+while enabled and off while disabled. It is the fixed current that the
+bias current is held against.} 150 1305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1260 0 0 {name=MNK l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1230 0 1 {name=l99 lab=idle}
+C {lab_pin.sym} 500 1260 0 0 {name=l100 lab=nbias}
+C {lab_pin.sym} 540 1290 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 540 1260 0 1 {name=l102 lab=vss}
+T {MNK: a small copy of MNN that pulls idle below 0.5 V once ibias
+passes 10 uA (fast), 14 uA (tt) or 17 uA (slow), well clear of pin
+leakage and of the 50 uA it runs at.} 570 1305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1260 0 0 {name=MNQ l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1230 0 1 {name=l103 lab=idle}
+C {lab_pin.sym} 920 1260 0 0 {name=l104 lab=en_b}
+C {lab_pin.sym} 960 1290 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 960 1260 0 1 {name=l106 lab=vss}
+T {MNQ: holds idle low while en is low, so an enable
+edge times the pulse through MNR alone, as before.} 990 1305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1260 0 0 {name=MNH l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1230 0 1 {name=l107 lab=delay}
+C {lab_pin.sym} 1340 1260 0 0 {name=l108 lab=idle}
+C {lab_pin.sym} 1380 1290 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1380 1260 0 1 {name=l110 lab=vss}
+T {MNH: the same as MNR. It empties CD while idle is high,
+so the pulse also runs when the bias current appears with en high.} 1410 1305 0 0 0.2 0.2 {}

@@ -114,7 +114,7 @@ holds the rows not yet met with their figures and the parts not yet built.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, vtc_bank_gen.tcl types out vtc_bank.sch |
-| netlist/ | vtc_top.sp and vtc_tank.sp, hand-written; vtc_top.sp carries the estimated wire loads outside the drawn core |
+| netlist/ | vtc_top.sp and vtc_tank.sp, hand-written, vtc_top.sp with the estimated wire loads outside the drawn core; vtc_coil_model.sp, the coil as a model for the drawn core's own configuration |
 | layout/ | one Magic Tcl script for each drawn cell (vtc_core, vtc_tail, vtc_bank, and vtc_tank, which joins them), and a KLayout script that marks the rppd bodies |
 | benches/ | ngspice decks, the shared fixture and the Tcl post scripts |
 | tools/ | wave.tcl, the raw reader and waveform measurements; merge_fingers.tcl, which merges the extracted fingers; rules.tcl and rules.drc, our own check of LU.b and the wide-metal spacing |
