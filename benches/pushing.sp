@@ -26,31 +26,60 @@ ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
 .param ic_pg=0.5
 .ic v(xdut.xtank.xtail_pg)={ic_pg}
 
+* The buffer runs released, with its duty loop at its running point. With a
+* still tank the loop has no stable bias point (it relaxes near 55 MHz), and
+* left free at the operating point it failed to converge at slow above
+* 1.08 V; held at half the supply alone, it starts off its running point, and
+* at fast the period then drifted by up to 18 ppm over a window. So a first
+* long run finds the loop's running point, its averages and the input pair's
+* bias, and every later run starts there.
+.param share_p=0.5 share_n=0.5 ic_vcm_p=0.6 ic_vcm_n=0.6 hold_vcm=0
+.ic v(xdut.xbuf.activity)=0 v(xdut.xbuf.duty_p)={share_p*vsupply} v(xdut.xbuf.duty_n)={share_n*vsupply}
+.ic v(xdut.xbuf.q1_b)=0 v(xdut.xbuf.q2_b)=0 v(xdut.xbuf.q3_b)=0 v(xdut.xbuf.q4_b)=0 v(xdut.xbuf.q5_b)=0
+.if (hold_vcm == 1)
+.ic v(xdut.xbuf.vcm_p)={ic_vcm_p} v(xdut.xbuf.vcm_n)={ic_vcm_n}
+.endif
+
 .control
 set filetype=binary
 save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail_pg) v(xdut.pbias)
++ v(xdut.xbuf.duty_p) v(xdut.xbuf.duty_n) v(xdut.xbuf.vcm_p) v(xdut.xbuf.vcm_n)
 
-* common mode from the static point, then the running common mode from a
-* short run at code 000 and 1.2 V, so each run starts with no common-mode step
+* MT's gate at pbias, its static value, from the first point of a short run
+* under the seeds, since the plain operating point leaves the duty loop free
 alterparam vsupply = 1.2
 reset
-op
-let cm = v(xdut.outp)
-alterparam ic_cm = $&cm
-let pg_static = v(xdut.xtank.xtail_pg)
-set pg_static = $&pg_static
+tran $&tstep 20p 0 $&tstep
+let pbias_static = v(xdut.pbias)[0]
+set pg_static = $&pbias_static
 alterparam ic_pg = $pg_static
+destroy all
+
+* a long run at code 000 and 1.2 V gives the running common mode, the kick
+* that lands the tank on its running amplitude, and the duty loop's running
+* point
 reset
-tran $&tstep 8n 0 $&tstep
+tran $&tstep 80n 0 $&tstep
 let tank = v(xdut.outp)-v(xdut.outn)
 let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-meas tran running_cm avg tank_cm from=5n to=8n > /dev/null
+meas tran running_cm avg tank_cm from=72n to=80n > /dev/null
 meas tran kick_high max tank from=0.05n to=0.75n > /dev/null
 meas tran kick_low min tank from=0.05n to=0.75n > /dev/null
-meas tran run_high max tank from=7.2n to=8n > /dev/null
-meas tran run_low min tank from=7.2n to=8n > /dev/null
+meas tran run_high max tank from=79.2n to=80n > /dev/null
+meas tran run_low min tank from=79.2n to=80n > /dev/null
+meas tran duty_p_running avg v(xdut.xbuf.duty_p) from=72n to=80n > /dev/null
+meas tran duty_n_running avg v(xdut.xbuf.duty_n) from=72n to=80n > /dev/null
+meas tran vcm_p_running avg v(xdut.xbuf.vcm_p) from=72n to=80n > /dev/null
+meas tran vcm_n_running avg v(xdut.xbuf.vcm_n) from=72n to=80n > /dev/null
 let kick = 2p * (run_high - run_low) / (kick_high - kick_low)
 set kick_0 = $&kick
+let share = duty_p_running / 1.2
+alterparam share_p = $&share
+let share = duty_n_running / 1.2
+alterparam share_n = $&share
+alterparam ic_vcm_p = $&vcm_p_running
+alterparam ic_vcm_n = $&vcm_n_running
+alterparam hold_vcm = 1
 alterparam ic_cm = $&running_cm
 destroy all
 
@@ -72,17 +101,18 @@ destroy all
 foreach millivolts 1080 1140 1200 1260 1320
   alterparam vsupply = $millivolts/1000
 
-  * at each supply MT's gate from its static point, and a short run at
-  * code 000 from the running common mode that gives the step on pg
+  * at each supply MT's gate from pbias, and a short run at code 000 from
+  * the running common mode that gives the step on pg
   alterparam c0 = 0
   alterparam c1 = 0
   alterparam c2 = 0
   alterparam kick_q = $kick_0
   reset
-  op
-  let pg_static = v(xdut.xtank.xtail_pg)
-  set pg_static = $&pg_static
+  tran $&tstep 20p 0 $&tstep
+  let pbias_static = v(xdut.pbias)[0]
+  set pg_static = $&pbias_static
   alterparam ic_pg = $pg_static
+  destroy all
   reset
   tran $&tstep 8n 0 $&tstep
   meas tran pg_running avg v(xdut.xtank.xtail_pg) from=5n to=8n > /dev/null

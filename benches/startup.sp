@@ -109,15 +109,12 @@ alterparam step_time = 1
 alterparam kick = 2p
 alterparam kick_time = 10p
 
-* pg from the static point, then a short run from these seeds
-* A reset drops the options set here and op drops the save list, so both
-* are set again before each run.
-reset
-op
-let pg_static = v(xdut.xtank.xtail_pg)
-set pg_static = $&pg_static
+* pg starts at its running value, which is pbias, and a short run from these
+* seeds gives its step. No plain operating point is solved: with the duty
+* loop free it failed to converge at slow. A reset drops the options set
+* here, so they are set again before each run.
+set pg_static = $running_pg
 alterparam ic_pg = $pg_static
-destroy all
 reset
 option trtol=40
 save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail_pg)

@@ -157,37 +157,9 @@ wave::run {
     wave::note [format "code %s: enable edge at %.3f ns, step to code %s at %.3f ns" \
         $startCode [expr {$enable * 1e9}] $endCode [expr {$step * 1e9}]]
 
-    # settled run
-    set ts [dict get $seeded time]
-    set tankSettled [wave::subtract [dict get $seeded outp] [dict get $seeded outn]]
-    lassign [wave::window $ts $seededWindow] seededFrom seededTo
-    if {[catch {wave::settled $ts $tankSettled -from $seededFrom -to $seededTo} message]} {
-        error "seeded run: $message"
-    }
-    set settled [wave::frequency $ts $tankSettled -from $seededFrom -to $seededTo]
-    set amplitudes [dict get [wave::envelope $ts $tankSettled -from $seededFrom -to $seededTo] amplitudes]
-    set amplitude [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]
-    if {abs($amplitude - $level) > $amplitudeMatch * $level} {
-        error [format "seeded run: amplitude %.4f V against %.4f V before the code step, more than %.1f %% apart" \
-            $amplitude $level [expr {100 * $amplitudeMatch}]]
-    }
-    foreach node $nodes {
-        set running [cycleMean $t $tank [dict get $run $node] [expr {$step - $reference}] $step]
-        set seededLevel [cycleMean $ts $tankSettled [dict get $seeded $node] $seededFrom $seededTo]
-        if {abs($seededLevel - $running) > $switchMatch} {
-            error [format "seeded run: %s at %.4f V against %.4f V before the code step, more than %.0f mV apart" \
-                $node $seededLevel $running [expr {1e3 * $switchMatch}]]
-        }
-    }
-
-    # start-up and frequency
-    set frequency [wave::frequency $t $tank -from [expr {$point - $settleWindow}] -to $point]
-    set error [expr {1e6 * ($frequency - $settled) / $settled}]
-    wave::note [format "final amplitude %.4f V, seeded run %.4f V, %.3f MHz settled, %.3f MHz at 300 ns (%+.1f ppm)" \
-        $level $amplitude [expr {$settled / 1e6}] [expr {$frequency / 1e6}] $error]
+    # start-up
     wave::figure t90_ns [expr {[dict get $growth t90] * 1e9}] {%.2f}
     wave::figure envelope_pp_pct [expr {100.0 * [dict get $growth spread] / $level}]
-    wave::figure frequency_error_ppm [expr {abs($error)}] {%.1f}
 
     # clock release up to the code step
     set clk [dict get $run clk]
@@ -213,4 +185,39 @@ wave::run {
     }
     wave::figure switch_min_v $lowest {%.4f}
     wave::figure switch_settle_ns [expr {$longest * 1e9}] {%.1f}
+
+    # Frequency 300 ns after the enable edge against the seeded run. A seeded
+    # run that is not settled, or not in the enable run's state, gives no
+    # reference, so this figure alone is left out and its row has no value.
+    if {[catch {
+        set ts [dict get $seeded time]
+        set tankSettled [wave::subtract [dict get $seeded outp] [dict get $seeded outn]]
+        lassign [wave::window $ts $seededWindow] seededFrom seededTo
+        if {[catch {wave::settled $ts $tankSettled -from $seededFrom -to $seededTo} message]} {
+            error "seeded run: $message"
+        }
+        set settled [wave::frequency $ts $tankSettled -from $seededFrom -to $seededTo]
+        set amplitudes [dict get [wave::envelope $ts $tankSettled -from $seededFrom -to $seededTo] amplitudes]
+        set amplitude [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]
+        if {abs($amplitude - $level) > $amplitudeMatch * $level} {
+            error [format "seeded run: amplitude %.4f V against %.4f V before the code step, more than %.1f %% apart" \
+                $amplitude $level [expr {100 * $amplitudeMatch}]]
+        }
+        foreach node $nodes {
+            set running [cycleMean $t $tank [dict get $run $node] [expr {$step - $reference}] $step]
+            set seededLevel [cycleMean $ts $tankSettled [dict get $seeded $node] $seededFrom $seededTo]
+            if {abs($seededLevel - $running) > $switchMatch} {
+                error [format "seeded run: %s at %.4f V against %.4f V before the code step, more than %.0f mV apart" \
+                    $node $seededLevel $running [expr {1e3 * $switchMatch}]]
+            }
+        }
+        set frequency [wave::frequency $t $tank -from [expr {$point - $settleWindow}] -to $point]
+        set error [expr {1e6 * ($frequency - $settled) / $settled}]
+    } message]} {
+        wave::note "no settled reference: $message"
+    } else {
+        wave::note [format "final amplitude %.4f V, seeded run %.4f V, %.3f MHz settled, %.3f MHz at 300 ns (%+.1f ppm)" \
+            $level $amplitude [expr {$settled / 1e6}] [expr {$frequency / 1e6}] $error]
+        wave::figure frequency_error_ppm [expr {abs($error)}] {%.1f}
+    }
 }

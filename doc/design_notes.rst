@@ -661,18 +661,34 @@ higher, with reltol 1e-3 or with a shunt of 1e12 ohm from every node to
 ground (option rshunt). noopiter alone only moved the failures to other
 points, and so did rshunt, which the whole circuit's configuration keeps
 (rshunt = 1e12 adds 1 pA per volt at each node, far below the smallest bias
-current in the circuit, MPU's 2 uA into the buffer's activity node). One
-suspect is the buffer's duty loop, which with a still tank has no stable bias
+current in the circuit, MPU's 2 uA into the buffer's activity node). The
+cause is the buffer's duty loop: with a still tank it has no stable bias
 point (it relaxes near 55 MHz), so its operating point is an unstable
-equilibrium through a chain of inverters. Held at half the supply by .ic in
-every run, the averages gave no failure at slow, but they then start the
-loop off its running point: at fast the period drifted by up to 18 ppm over
-a window and the first supply point read 0.9 MHz high (pushing 22 MHz/V from
-1.08 to 1.14 V, against 9.7 with the loop free), and held only in the seed
-runs the failures came back. The pushing and spur decks therefore leave the
-loop free as before, and a pushing run at slow can still stop on an
-operating point; the band deck seeds the buffer's release and its averages
-in every run and its one plain operating point converged in every band run.
+equilibrium through a chain of inverters, and the higher the supply at slow
+the higher that chain's gain. The clean-clone run of 2026-12-25, 17:20, lost
+four of the ten pushing points at slow this way.
+
+The pushing deck now runs the buffer released, as band does, and starts
+every run with the duty loop at its running point: a first 80 ns run at code
+000 and 1.2 V reads the loop's averages and the input pair's bias (vcm_p,
+vcm_n) besides the running common mode and the kick, and every later run
+holds them by .ic, so no operating point leaves the loop free, and takes
+MT's static gate voltage from pbias at the first point of a 20 ps run
+instead of a plain operating point. Runs of the deck at slow and fast
+(``signoff sim ... pushing``, 2026-12-25, 17:40) had no failed operating
+point.
+
+With clk running, pushing at fast reads more than with clk held. From 1.08
+to 1.14 V at code 000 the frequency fell by 1.35 MHz (22.5 MHz/V) against
+0.58 MHz (9.7 MHz/V) with the release not seeded, where clk stays held for
+the whole 20 ns run; the other intervals read 7 to 9 MHz/V either way, and
+the period still moves by about 15 ppm over a window with clk running
+against 5 ppm held. The buffer's input pair loads the tank through its
+54 fF coupling capacitors, and its bias and the duty loop's correction
+move with the supply. Earlier pushing figures, including the crossings
+table, were read with clk held. This is open: the row holds 25 MHz/V there
+with 10 % to spare, short of the 20 % aimed at.
+
 Both tank nodes seeded at the same voltage failed at slow, code 000, 1.2 V,
 where the quad sits at its balance point, so the decks keep the 10 mV
 differential seed.
@@ -817,3 +833,28 @@ falls only while inv3 is low holds there by the gate's delay rather than by
 a whole half period; a second latch stage would retime it. A bench that
 drops en at several phases of clk is not written; the powerup bench's single
 disable edge can miss a phase-dependent runt.
+
+Clean-clone run of the cut-down benches
+---------------------------------------
+
+The clean-clone CI run of commit 8c8a8b2 (2026-12-25, 17:20) took 37 min,
+33 of them in the whole circuit's sign-off, with every bench of this note
+except the later pushing deck. It ended SIGNOFF FAIL for the whole circuit
+and SIGNOFF PASS for the drawn core (core_startup t90 of 6.16 and 13.44 ns
+at tt, 18.32 and 47.24 ns at slow, 5.87 and 5.19 ns at fast, codes 000 and
+111). Band, spur, buffer_mc, dutyloop and startup_mc met every row with the
+figures in the README. What it missed: pushing at slow (four points lost on
+operating points, see the settling note), startup at slow (its seeded run's
+plain operating point failed at code 111, and at code 000 the seeded run sat
+2.1 mV from the enable run on switch node a1 against the post's 2 mV), and
+one runt at the disable edge in powerup at tt, code 000 (a 70.2 ps high
+pulse 0.58 ns after the edge, with the stop latch of "Runt at the disable
+edge"; signoff/pending lists it). The startup deck's seeded run now starts
+pg at the enable run's running value instead of solving a plain operating
+point, and a seeded run that gives no reference leaves out
+frequency_error_ppm alone, so the other start-up rows keep their figures.
+Per run folder the benches took band 5.6 to 7.6 min, pushing 10.6 to
+12.7 min, spur 2.5 to 3.9 min, startup 9.8 to 14.3 min, startup_mc 4.6 to
+5.0 min, powerup 5.3 to 7.5 min, dutyloop 2.2 to 2.5 min and buffer_mc 0.5
+to 0.9 min, about 250 CPU minutes in all, so CI stays over its 30 minutes by
+about 5 minutes with these benches.

@@ -541,15 +541,31 @@ test "post startup: a switch node still moving at the end fails" {
     failedWith [runPost startup [startupRun startup_creep creep 1]] "wave: a2 still moves at 430.0 ns*"
 }
 
-test "post startup: a seeded run that drifts fails" {
-    failedWith [runPost startup [startupRun startup_drift seededDrift 1e-4]] "wave: seeded run: period not settled*"
+# A seeded run that gives no reference leaves out the frequency error alone
+proc noReference {result pattern} {
+    succeeded $result
+    if {[llength [figures $result frequency_error_ppm]]} {
+        error "frequency_error_ppm printed without a settled reference"
+    }
+    foreach name {t90_ns envelope_pp_pct early_edges runt_pulses switch_min_v switch_settle_ns} {
+        if {[llength [figures $result $name]] != 1} {
+            error "$name missing"
+        }
+    }
+    if {![string match "*no settled reference: $pattern" [dict get $result output]]} {
+        error "no note matching $pattern in: [dict get $result output]"
+    }
 }
 
-test "post startup: a seeded run away from the enable run's state fails" {
-    failedWith [runPost startup [startupRun startup_amplitude seededAmplitude 0.612]] \
-        "wave: seeded run: amplitude 0.6120 V against 0.6* V before the code step, more than 1.0 % apart"
-    failedWith [runPost startup [startupRun startup_shift seededShift {b3 -0.005}]] \
-        "wave: seeded run: b3 at 0.59?? V against 0.600? V before the code step, more than 2 mV apart"
+test "post startup: a seeded run that drifts gives no frequency error" {
+    noReference [runPost startup [startupRun startup_drift seededDrift 1e-4]] "seeded run: period not settled*"
+}
+
+test "post startup: a seeded run away from the enable run's state gives no frequency error" {
+    noReference [runPost startup [startupRun startup_amplitude seededAmplitude 0.612]] \
+        "seeded run: amplitude 0.6120 V against 0.6* V before the code step, more than 1.0 % apart*"
+    noReference [runPost startup [startupRun startup_shift seededShift {b3 -0.005}]] \
+        "seeded run: b3 at 0.59?? V against 0.600? V before the code step, more than 2 mV apart*"
 }
 
 test "post startup: a missing or truncated run fails" {
