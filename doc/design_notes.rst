@@ -858,3 +858,17 @@ Per run folder the benches took band 5.6 to 7.6 min, pushing 10.6 to
 5.0 min, powerup 5.3 to 7.5 min, dutyloop 2.2 to 2.5 min and buffer_mc 0.5
 to 0.9 min, about 250 CPU minutes in all, so CI stays over its 30 minutes by
 about 5 minutes with these benches.
+
+Clean-clone run of the final benches
+------------------------------------
+
+The clean-clone CI run of commit 2277781 (2026-12-25, 18:08) passed `.ci/run`
+in 32 min, 28 of them in the whole circuit's sign-off: SIGNOFF OPEN for the
+whole circuit and SIGNOFF PASS for the drawn core, 149 tests passed. Pushing
+ran without a failed operating point at every corner and read at most
+6.13 MHz/V at slow, 14.37 at tt and 22.48 at fast (all from 1.08 to 1.14 V
+at code 000, with clk running). Start-up at slow read t90 47.02 and 17.79 ns
+(codes 111 and 000) and a frequency error of 4.1 ppm at code 111; at code
+000 the seeded run again sat off on switch node a1, so that figure alone is
+missing and listed in signoff/pending, with the runt at the disable edge at
+tt, code 000. Pushing, at 13.0 to 14.3 min a corner, was the longest run.

@@ -21,37 +21,37 @@ CML-to-CMOS buffer drives the clock.
 ## Results
 
 Figures from build/signoff/veltankclock/spec/table.md of the clean-clone CI
-run of commit 8c8a8b2 on 2026-12-25 (`.ci/run` with an empty HOME, started
-17:20), which ended SIGNOFF FAIL; the later fixes and their own runs are
-listed below the table. Every row runs at tt (1.2 V, 27 C), slow (ss,
-1.08 V, -20 C, res and cap at wcs, the swing row also at 110 C) and fast (ff,
-1.32 V, 110 C, at bcs), except the nominal frequency and the power, which
-the specification sets at tt, and the mismatch rows, which run fixed seeds at
-tt. "extracted core" means the bench simulated vtc_tank from its drawn,
-extracted and finger-merged netlist with the buffer, bias, decoupling and coil
-from their schematics; "buffer schematic" benches drive the buffer alone. The
-sign-off prints "met on the schematic" for every row, because vtc_buf,
-vtc_bias, vtc_decap and vtc_coil have no layout. Margin is the distance to
-the limit as a share of it (for a limit of 0, in the row's unit). The clock
-swing reads above 100 % because the last inverter's edges overshoot the rails.
+run of commit 2277781 on 2026-12-25 (`.ci/run` with an empty HOME, started
+18:08), which ended SIGNOFF OPEN for the whole circuit. Every row runs at tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap at wcs, the swing row
+also at 110 C) and fast (ff, 1.32 V, 110 C, at bcs), except the nominal
+frequency and the power, which the specification sets at tt, and the mismatch
+rows, which run fixed seeds at tt. "extracted core" means the bench simulated
+vtc_tank from its drawn, extracted and finger-merged netlist with the buffer,
+bias, decoupling and coil from their schematics; "buffer schematic" benches
+drive the buffer alone. The sign-off prints "met on the schematic" for every
+row, because vtc_buf, vtc_bias, vtc_decap and vtc_coil have no layout. Margin
+is the distance to the limit as a share of it (for a limit of 0, in the
+row's unit). The clock swing reads above 100 % because the last inverter's
+edges overshoot the rails.
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | Frequency step between adjacent codes, falling as the code rises | at least 0, at most 60 | 48.279 | MHz | slow | 20 % | extracted core | met on the schematic |
 | Highest frequency of the eight codes | at least 1850 | 1867.5 | MHz | slow | 1 % | extracted core | met on the schematic |
 | Lowest frequency of the eight codes | at most 1750 | 1723.8 | MHz | fast | 1 % | extracted core | met on the schematic |
-| Largest supply pushing between neighbouring supply points from 1.08 to 1.32 V | at most 25 |  | MHz/V |  |  | extracted core | not measured |
-| Supply pushing, stretch goal | at most 10 |  | MHz/V |  |  | extracted core | not measured (stretch) |
+| Largest supply pushing between neighbouring supply points from 1.08 to 1.32 V | at most 25 | 22.476 | MHz/V | fast | 10 % | extracted core | met on the schematic |
+| Supply pushing, stretch goal | at most 10 | 22.476 | MHz/V | fast | -125 % | extracted core | missed on the schematic (stretch) |
 | Phase-modulation spur from 10 mV at 100 MHz on the supply pin, from the tank's differential zero crossings | at most -50 | -65.34 | dBc | fast | 31 % | extracted core | met on the schematic |
 | Tank swing, differential peak, slow process at 1.08 V | at least 0.35 | 0.505 | V | slow temp=110 | 44 % | extracted core | met on the schematic |
-| Time from a 1 ns enable edge to 90% of the final amplitude | at most 300 |  | ns |  |  | extracted core | not measured |
+| Time from a 1 ns enable edge to 90% of the final amplitude | at most 300 | 47.02 | ns | slow | 84 % | extracted core | met on the schematic |
 | Clock duty cycle at every code | at least 45, at most 55 | 47.394 | % | tt | 5 % | extracted core | met on the schematic |
 | Clock duty cycle of the buffer driven by tank-like swing, 20 mismatch seeds | at least 45, at most 55 | 48.64 | % | tt sample 11 | 8 % | buffer schematic | met on the schematic |
 | Supply power at every code | at most 7.2 | 4.215 | mW | tt | 41 % | extracted core | met on the schematic |
 | Phase noise at 1 MHz offset, an estimate from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
 | Clock frequency at the nominal code 011, typical corner | at least 1750, at most 1850 | 1797.2 | MHz | tt | 3 % | extracted core | met on the schematic |
 | Smallest clock swing over all cycles as a share of the supply, at every code | at least 90 | 106.41 | % | fast | 18 % | extracted core | met on the schematic |
-| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run | at most 2 |  | % |  |  | extracted core | not measured |
+| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run | at most 2 | 0.149 | % | slow | 93 % | extracted core | met on the schematic |
 | Overshoot of the buffer's duty-cycle loop after a step disturbance, as a share of the step | at most 20 | 6.97 | % | fast | 65 % | buffer schematic | met on the schematic |
 | Model frequency against the transistors at every code | at most 1 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -60,52 +60,35 @@ swing reads above 100 % because the last inverter's edges overshoot the rails.
 | Worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
 | Mean source-drain voltage of the tail transistor while oscillating, slow corner | at least 150 | 186.3 | mV | slow | 24 % | extracted core | met on the schematic |
-| Frequency 300 ns after a 1 ns enable edge against its settled value, code 111 | at most 200 |  | ppm |  |  | extracted core | not measured |
+| Frequency 300 ns after a 1 ns enable edge against its settled value, code 111 | at most 200 | 14 | ppm | tt | 93 % | extracted core | met on the schematic |
 | Frequency 300 ns after a 1 ns enable edge against its settled value, code 000 | at most 200 |  | ppm |  |  | extracted core | not measured |
 | Time from a 1 ns enable edge to 90% of the final amplitude at code 000, 5 mismatch seeds | at most 300 | 4.26 | ns | tt sample 1 | 99 % | extracted core | met on the schematic |
 | Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run at code 000, 5 mismatch seeds | at most 2 | 0.87 | % | tt sample 2 | 56 % | extracted core | met on the schematic |
 | Phase-modulation spur from 10 mV at 100 MHz on the supply pin, 5 mismatch seeds | at most -50 | -67.54 | dBc | tt sample 3 | 35 % | extracted core | met on the schematic |
 | Ripple amplitude at the supply pin while running, recorded at every corner | no limit | 1.145 | mV | tt |  | extracted core | measured on the schematic (stretch) |
-| clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 111 | at most 0 |  |  |  |  | extracted core | not measured |
-| clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 000 | at most 0 |  |  |  |  | extracted core | not measured |
-| clk pulses shorter than 40% of the settled period after a 1 ns enable edge, code 111 | at most 0 |  |  |  |  | extracted core | not measured |
-| clk pulses shorter than 40% of the settled period after a 1 ns enable edge, code 000 | at most 0 |  |  |  |  | extracted core | not measured |
+| clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
+| clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
+| clk pulses shorter than 40% of the settled period after a 1 ns enable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
+| clk pulses shorter than 40% of the settled period after a 1 ns enable edge, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
 | clk edges while the tank is below half its settled amplitude, with en high and ibias stepped from 0 to 50 uA, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
 | clk edges while the tank is below half its settled amplitude, with en high and ibias stepped from 0 to 50 uA, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
 | clk pulses shorter than 40% of the settled period, with en high and ibias stepped from 0 to 50 uA and then a disable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
 | clk pulses shorter than 40% of the settled period, with en high and ibias stepped from 0 to 50 uA and then a disable edge, code 000 | at most 0 | 1 |  | tt code=0 | -1 | extracted core | missed on the schematic |
-| Lowest switch-node voltage of the bank after an enable edge at code 111 and after the step to code 000 | at least 0 |  | V |  |  | extracted core | not measured |
-| Lowest switch-node voltage of the bank after an enable edge at code 000 and after the step to code 111 | at least 0 |  | V |  |  | extracted core | not measured |
-| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 111 and after the step to code 000 | at most 100 |  | ns |  |  | extracted core | not measured |
-| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 000 and after the step to code 111 | at most 100 |  | ns |  |  | extracted core | not measured |
+| Lowest switch-node voltage of the bank after an enable edge at code 111 and after the step to code 000 | at least 0 | 0.0398 | V | slow | 0.0398 V | extracted core | met on the schematic |
+| Lowest switch-node voltage of the bank after an enable edge at code 000 and after the step to code 111 | at least 0 | 0.0419 | V | slow code=0 | 0.0419 V | extracted core | met on the schematic |
+| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 111 and after the step to code 000 | at most 100 | 63.8 | ns | fast | 36 % | extracted core | met on the schematic |
+| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 000 and after the step to code 111 | at most 100 | 56.5 | ns | slow code=0 | 44 % | extracted core | met on the schematic |
 
-What changed after that run, with the runs that read it (doc/design_notes.rst):
-
-- Pushing lost four of its ten points at slow on operating points that did
-  not converge. The deck now runs the buffer released with its duty loop at
-  its running point. `signoff sim ... pushing` at slow, tt and fast
-  (2026-12-25, 17:40 to 18:00) read at most 6.13, 14.4 and 22.5 MHz/V, the
-  largest from 1.08 to 1.14 V at code 000; with clk held, as in the CI run
-  above, tt and fast read 8.18 and 9.75 MHz/V.
-- The startup rows show no figure above because slow gave none. At tt and
-  fast the same run read, for codes 111 and 000: t90 13.15 and 5.73 ns at
-  tt, 4.68 and 5.15 ns at fast; envelope at most 0.104 %; frequency 300 ns
-  after the edge within 14.5 and 47.0 ppm of settled at tt, 2.2 and 6.8 ppm
-  at fast; no early edges or runt pulses; lowest switch node 0.0553 V at tt
-  and 0.0756 V at fast, back within 50 mV after at most 63.8 ns.
-- Start-up at slow stopped on a plain operating point in its seeded run, and
-  at slow, code 000, the seeded run sat 2.1 mV from the enable run on one
-  switch node against the post's 2 mV. The seeded run now starts from the
-  enable run's pg and solves no plain operating point, and a seeded run that
-  gives no reference leaves out the frequency error alone. `signoff sim ...
-  startup --corner slow` then read t90 47.02 and 17.79 ns, envelope at most
-  0.149 %, no early edges or runts, lowest switch node 0.0398 V and settling
-  within 56.5 ns at codes 111 and 000, and a frequency error of 4.1 ppm at
-  code 111; at code 000 the seeded run still sat 2.6 mV off on switch node
-  a1, so that figure is listed in signoff/pending.
-- powerup_runt_pulses_c000 read one runt (a 70.2 ps high pulse 0.58 ns after
-  the disable edge at tt): the buffer's stop clears pass within 20 ps of
-  inv3 rising, which is listed in signoff/pending.
+Rows left open, each in signoff/pending with its reason: the model,
+controller and flow rows, which are not built yet; the runt at the disable
+edge at tt, code 000 (a 70.2 ps high pulse 0.58 ns after the edge, because
+the buffer's stop clears pass within 20 ps of inv3 rising at some phases of
+en against clk); and the start-up frequency error at slow, code 000, where
+the seeded reference run sits 2.6 mV off on one switch node, so that figure
+alone is missing (tt and fast read it). Pushing is read with clk running, and
+the buffer then adds pushing at low supply: 22.5 MHz/V at fast and 14.4 at
+tt from 1.08 to 1.14 V at code 000, against 9.75 and 8.18 MHz/V with clk
+held (doc/design_notes.rst), which meets 25 MHz/V with 10 % to spare.
 
 The drawn core's own configuration, signoff/veltankclock_core.toml, ended
 SIGNOFF PASS in the same run: DRC, LVS and extraction of the four drawn
@@ -173,28 +156,25 @@ holds the rows not yet met with their figures and the parts not yet built.
 
 ## Bench times
 
-Wall time of each run folder in the clean-clone CI run of 2026-12-25, 17:20
-(commit 8c8a8b2), where the sign-off runs eight at a time on the 8-core
-machine, one ngspice thread each. The pushing deck that followed adds an
-80 ns run to each corner.
+Wall time of each run folder in that CI run, where the sign-off runs eight at
+a time on the 8-core machine, one ngspice thread each.
 
 | Bench | One run | Runs | Time per run |
 |---|---|---|---|
-| band | eight codes of 20 ns after two 8 ns seed runs, 6 ps step | 5 | 5.6 to 7.6 min |
-| pushing | codes 000 and 111 of 20 ns at five supplies, 4 ps step | 3 | 10.6 to 12.7 min |
-| spur | code 000, 50 ns after two 8 ns seed runs, 4 ps step | 8 | 2.5 to 3.9 min |
-| startup | one code: enable edge, code step at 310 ns, 430 ns, and a seeded 24 ns run, 10 ps step | 6 | 9.8 to 14.3 min |
-| startup_mc | code 000, 190 ns, 10 ps step | 5 | 4.6 to 5.0 min |
-| powerup | one code, ibias step, disable edge at 265 or 331 ns, 10 ps step | 6 | 5.3 to 7.5 min |
-| dutyloop | the buffer alone, 160 ns, 6 ps step | 3 | 2.2 to 2.5 min |
-| buffer_mc | the buffer alone, one mismatch seed, 45 ns, 6 ps step | 20 | 0.5 to 0.9 min |
+| band | eight codes of 20 ns after two 8 ns seed runs, 6 ps step | 5 | 5.0 to 7.4 min |
+| pushing | an 80 ns seed run, then codes 000 and 111 of 20 ns at five supplies, 4 ps step | 3 | 13.0 to 14.3 min |
+| spur | code 000, 50 ns after two 8 ns seed runs, 4 ps step | 8 | 2.4 to 3.3 min |
+| startup | one code: enable edge, code step at 310 ns, 430 ns, and a seeded 24 ns run, 10 ps step | 6 | 7.3 to 10.8 min |
+| startup_mc | code 000, 190 ns, 10 ps step | 5 | 3.3 to 3.8 min |
+| powerup | one code, ibias step, disable edge at 265 or 331 ns, 10 ps step | 6 | 4.0 to 6.2 min |
+| dutyloop | the buffer alone, 160 ns, 6 ps step | 3 | 1.7 to 1.9 min |
+| buffer_mc | the buffer alone, one mismatch seed, 45 ns, 6 ps step | 20 | 0.5 to 0.8 min |
 
 ## CI time
 
-That CI run took 37 min from a clean clone, 33 min of it in the whole
-circuit's sign-off, against the 30 min the project allows. Two ngspice runs
-of our own shared the machine for part of it. The first run on the drawn
-core, before the benches were cut down, took about two hours
-(doc/design_notes.rst). The sign-off's runs add up to about 250 CPU minutes,
-so CI needs about 35 minutes on 8 cores with the present benches; start-up
-(about 72 CPU minutes) is the largest share.
+That CI run took 32 min from a clean clone, 28 min of it in the whole
+circuit's sign-off, against the 30 min the project allows, so CI is still
+about 2 min over. The first run on the drawn core, before the benches were
+cut down, took about two hours (doc/design_notes.rst). Pushing, at about
+14 min a corner, is the longest single run, and startup the largest share of
+the CPU.
