@@ -54,18 +54,21 @@ test:
 signoff: netlists
 	signoff run signoff/veltankclock.toml
 
-# Sign-off of both configurations and our own rule check first, so the test
-# summary is the last line; a failed step still lets the rest run and then
-# fails the target.
+# The drawn core's sign-off, our own rule check and the tests run one after
+# the other beside the whole circuit's sign-off, whose runs leave cores idle
+# near their end. That one starts first, because it empties its folder at the
+# start and the core's planted fault copies the whole project and build. The
+# logs print in order, so the test summary is the last line; a failed step
+# still lets the rest run and then fails the target.
 check: netlists merged
-	@signoff run signoff/veltankclock.toml | tee build/check-signoff.log; \
-	verdict=$$(tail -n 1 build/check-signoff.log); \
-	signoff run signoff/veltankclock_core.toml | tee build/check-core.log; \
-	core=$$(tail -n 1 build/check-core.log); \
-	tclsh tools/rules.tcl $(LAYOUTS); rules=$$?; \
-	set -o pipefail; tclsh tests/all.tcl | tee build/check-tests.log; tests=$$?; \
-	for line in "$$verdict" "$$core"; do \
-		case "$$line" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac; \
+	@signoff run signoff/veltankclock.toml > build/check-signoff.log 2>&1 & whole=$$!; \
+	signoff run signoff/veltankclock_core.toml > build/check-core.log 2>&1; \
+	tclsh tools/rules.tcl $(LAYOUTS) > build/check-rules.log 2>&1; rules=$$?; \
+	tclsh tests/all.tcl > build/check-tests.log 2>&1; tests=$$?; \
+	wait $$whole; \
+	cat build/check-signoff.log build/check-core.log build/check-rules.log build/check-tests.log; \
+	for log in build/check-signoff.log build/check-core.log; do \
+		case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) exit 1;; esac; \
 	done; \
 	[ $$rules -eq 0 ] || exit 1; \
 	exit $$tests

@@ -34,14 +34,15 @@ cwire_nbias nbias 0 5f
 cclk clk 0 50f
 
 * The operating point charges the coupling capacitors to the drive's common
-* mode. The duty loop peaks about 28 ns after the start and is within 0.1 %
-* of its final duty by 45 ns, so the post script measures 35 to 45 ns. A
-* 6 ps step with trtol=40 reads the duty within 0.01 % of a 2 ps step.
+* mode. The duty loop peaks about 30 ns after the start, and the mismatch
+* sample with the largest offset is within 0.02 % of its final duty only from
+* 50 ns, so the post script measures 50 to 60 ns. An 8 ps step with trtol=40
+* reads that sample's duty 0.014 % above a 6 ps step.
 .control
 set filetype=binary
 save v(clk) v(vdd)
 option trtol=40
-tran 6p 45n 0 6p
+tran 8p 60n 0 8p
 let clk = v(clk)
 let vdd = v(vdd)
 write buffer_mc.raw clk vdd

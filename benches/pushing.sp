@@ -23,8 +23,10 @@ ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
 * couples a step of a few mV onto pg through MT's gate capacitance, which the
 * filter takes hundreds of ns to remove. pg is seeded so that it lands on its
 * settled value, pbias, once that step has happened.
-.param ic_pg=0.5
+.param ic_pg=0.5 seed_pg=1
+.if (seed_pg == 1)
 .ic v(xdut.xtank.xtail_pg)={ic_pg}
+.endif
 
 * The buffer runs released, with its duty loop at its running point. With a
 * still tank the loop has no stable bias point (it relaxes near 55 MHz), and
@@ -46,13 +48,17 @@ save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail_pg) v(xdut.pbias)
 + v(xdut.xbuf.duty_p) v(xdut.xbuf.duty_n) v(xdut.xbuf.vcm_p) v(xdut.xbuf.vcm_n)
 
 * MT's gate at pbias, its static value, from the first point of a short run
-* under the seeds, since the plain operating point leaves the duty loop free
+* under the other seeds, since the plain operating point leaves the duty loop
+* free. pg is left unseeded there, because a seeded pg pulls pbias through
+* R_F by about a tenth of the seed's error.
 alterparam vsupply = 1.2
+alterparam seed_pg = 0
 reset
 tran $&tstep 20p 0 $&tstep
 let pbias_static = v(xdut.pbias)[0]
 set pg_static = $&pbias_static
 alterparam ic_pg = $pg_static
+alterparam seed_pg = 1
 destroy all
 
 * a long run at code 000 and 1.2 V gives the running common mode, the kick
@@ -101,40 +107,64 @@ destroy all
 foreach millivolts 1080 1140 1200 1260 1320
   alterparam vsupply = $millivolts/1000
 
-  * at each supply MT's gate from pbias, and a short run at code 000 from
-  * the running common mode that gives the step on pg
+  * at each supply MT's gate from pbias, with pg unseeded
   alterparam c0 = 0
   alterparam c1 = 0
   alterparam c2 = 0
   alterparam kick_q = $kick_0
+  alterparam seed_pg = 0
   reset
   tran $&tstep 20p 0 $&tstep
   let pbias_static = v(xdut.pbias)[0]
   set pg_static = $&pbias_static
-  alterparam ic_pg = $pg_static
   destroy all
+  alterparam seed_pg = 1
+
+  * pbias follows pg through R_F, so the seed corrects the step by the share
+  * of it that pbias takes, read from pg seeded 20 mV above pbias. Each tenth
+  * of a millivolt left between pg and pbias moves the pushing figure by about
+  * 0.7 MHz/V at fast.
+  alterparam ic_pg = $pg_static+0.02
   reset
-  tran $&tstep 8n 0 $&tstep
-  meas tran pg_running avg v(xdut.xtank.xtail_pg) from=5n to=8n > /dev/null
-  meas tran pbias_running avg v(xdut.pbias) from=5n to=8n > /dev/null
-  let pg_seed = pbias_running + $pg_static - pg_running
-  alterparam ic_pg = $&pg_seed
+  tran $&tstep 20p 0 $&tstep
+  let pull = (v(xdut.pbias)[0] - $pg_static) / 0.02
+  set pull = $&pull
   destroy all
 
+  * The step on pg differs between the codes by up to 1.3 mV at slow, so
+  * each code gets a short run from the running common mode that gives its
+  * step, then the measured run. Code 111's kick, sized at 1.2 V, overshoots
+  * its smaller amplitude at 1.08 V, and at slow the tank and pg take about
+  * 8 ns to come back, so its step run lasts 12 ns.
   foreach code 0 1
     alterparam c0 = $code
     alterparam c1 = $code
     alterparam c2 = $code
     if $code eq 0
       alterparam kick_q = $kick_0
+      set step_from = 5n
+      set step_end = 8n
     else
       alterparam kick_q = $kick_1
+      set step_from = 9n
+      set step_end = 12n
     end
+    alterparam ic_pg = $pg_static
+    reset
+    tran $&tstep $step_end 0 $&tstep
+    meas tran pg_running avg v(xdut.xtank.xtail_pg) from=$step_from to=$step_end > /dev/null
+    meas tran pbias_running avg v(xdut.pbias) from=$step_from to=$step_end > /dev/null
+    let pg_seed = $pg_static + (pbias_running - pg_running) / (1 - $pull)
+    alterparam ic_pg = $&pg_seed
+    destroy all
+
     reset
     tran $&tstep 20n 0 $&tstep
     let outp = v(xdut.outp)
     let outn = v(xdut.outn)
-    write pushing_c{$code}{$code}{$code}_v{$millivolts}.raw outp outn
+    let pg = v(xdut.xtank.xtail_pg)
+    let pbias = v(xdut.pbias)
+    write pushing_c{$code}{$code}{$code}_v{$millivolts}.raw outp outn pg pbias
     destroy all
   end
 end

@@ -22,15 +22,17 @@ ikick xdut.outn xdut.outp pulse(0 {kick/100p} {kick_time} 10p 10p 90p 1)
 * seeds of the settled run
 * The enable run carries no seed at all, so these lines exist only once
 * seeded is set. Each seed is the running value read from the enable run
-* before the code step, except pg, which lands there only after the tail's
-* step at the start (as in the band deck), and the buffer's release
-* latches, which are set.
-.param seeded=0 ic_cm=0.45 ic_pg=0.5 ic_duty_p=0.6 ic_duty_n=0.6
+* before the code step, except the buffer's release latches, which are set.
+* The tail node is seeded too. Left at its static value, some 0.14 V above
+* its running level, it stepped pg by 4.7 mV through MT's gate capacitance
+* and lifted the tank's common mode, and the switch nodes then took over
+* 70 ns to come back at slow.
+.param seeded=0 ic_cm=0.45 ic_tail=0.8 ic_pg=0.5 ic_duty_p=0.6 ic_duty_n=0.6
 .param ic_a1=0 ic_b1=0 ic_a2=0 ic_b2=0 ic_a3=0 ic_b3=0 ic_a4=0 ic_b4=0
 .param ic_a5=0 ic_b5=0 ic_a6=0 ic_b6=0 ic_a7=0 ic_b7=0
 .if (seeded == 1)
 .ic v(xdut.outp)={ic_cm+0.005} v(xdut.outn)={ic_cm-0.005}
-.ic v(xdut.xtank.xtail_pg)={ic_pg}
+.ic v(xdut.tail)={ic_tail} v(xdut.xtank.xtail_pg)={ic_pg}
 .ic v(xdut.xbuf.activity)=0 v(xdut.xbuf.duty_p)={ic_duty_p} v(xdut.xbuf.duty_n)={ic_duty_n}
 .ic v(xdut.xbuf.q1_b)=0 v(xdut.xbuf.q2_b)=0 v(xdut.xbuf.q3_b)=0 v(xdut.xbuf.q4_b)=0 v(xdut.xbuf.q5_b)=0
 .ic v(xdut.xtank.xbank_a1)={ic_a1} v(xdut.xtank.xbank_b1)={ic_b1}
@@ -42,13 +44,22 @@ ikick xdut.outn xdut.outp pulse(0 {kick/100p} {kick_time} 10p 10p 90p 1)
 .ic v(xdut.xtank.xbank_a7)={ic_a7} v(xdut.xtank.xbank_b7)={ic_b7}
 .endif
 
-* A fixed 10 ps step with trtol=40 reads the frequency 0.26 % low against a
-* 2 ps step. Both runs take the same step, so the error figure compares like
-* with like.
+* A fixed 15 ps step in both runs, so the error figure compares like with
+* like. trtol=200 keeps the truncation-error control from cutting the step
+* at the clk edges. At trtol=40 the same step cost a third more CPU, and its
+* uneven steps read the tank envelope three times as rough. At tt this step
+* reads the frequency 0.46 % and the amplitude 1.1 % below a 10 ps step. The
+* steps still cut where Newton fails shift single zero crossings by up to
+* 0.1 ps, so the post reads the seeded run's settling over 12 ns halves.
+.param tstep=15p stop=410n settled_stop=48n
+.csparam tstep={tstep}
+.csparam stop={stop}
+.csparam settled_stop={settled_stop}
+
 .control
 set filetype=binary
-option trtol=40
-save v(en) v(d0) v(d1) v(d2) v(clk) v(vdd) v(xdut.outp) v(xdut.outn)
+option trtol=200
+save v(en) v(d0) v(d1) v(d2) v(clk) v(vdd) v(xdut.outp) v(xdut.outn) v(xdut.tail)
 + v(xdut.xtank.xtail_pg) v(xdut.xbuf.duty_p) v(xdut.xbuf.duty_n)
 + v(xdut.xtank.xbank_a1) v(xdut.xtank.xbank_b1) v(xdut.xtank.xbank_a2) v(xdut.xtank.xbank_b2)
 + v(xdut.xtank.xbank_a3) v(xdut.xtank.xbank_b3) v(xdut.xtank.xbank_a4) v(xdut.xtank.xbank_b4)
@@ -56,7 +67,7 @@ save v(en) v(d0) v(d1) v(d2) v(clk) v(vdd) v(xdut.outp) v(xdut.outn)
 + v(xdut.xtank.xbank_a7) v(xdut.xtank.xbank_b7)
 
 * enable edge and code step
-tran 10p 430n 0 10p
+tran $&tstep $&stop 0 $&tstep
 let en = v(en)
 let d0 = v(d0)
 let d1 = v(d1)
@@ -88,8 +99,10 @@ meas tran cycle_start when tank=0 rise=1 from=288n > /dev/null
 meas tran cycle_end when tank=0 rise=last to=308n > /dev/null
 meas tran running_cm avg tank_cm from=$&cycle_start to=$&cycle_end > /dev/null
 alterparam ic_cm = $&running_cm
+meas tran running_tail avg v(xdut.tail) from=$&cycle_start to=$&cycle_end > /dev/null
+alterparam ic_tail = $&running_tail
 meas tran running_pg avg v(xdut.xtank.xtail_pg) from=$&cycle_start to=$&cycle_end > /dev/null
-set running_pg = $&running_pg
+alterparam ic_pg = $&running_pg
 meas tran running_duty_p avg v(xdut.xbuf.duty_p) from=$&cycle_start to=$&cycle_end > /dev/null
 alterparam ic_duty_p = $&running_duty_p
 meas tran running_duty_n avg v(xdut.xbuf.duty_n) from=$&cycle_start to=$&cycle_end > /dev/null
@@ -101,57 +114,28 @@ foreach node a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7
 end
 destroy all
 
-* The seeded runs start enabled at the starting code with a 2 pC kick,
-* about 90 % of the running amplitude on the tank's capacitance.
+* The seeded run starts enabled at the starting code with a 2 pC kick,
+* about 90 % of the running amplitude on the tank's capacitance. No plain
+* operating point is solved: with the duty loop free it failed to converge
+* at slow. A reset drops the options set here, so they are set again.
 alterparam seeded = 1
 alterparam en_start = 1
 alterparam step_time = 1
 alterparam kick = 2p
 alterparam kick_time = 10p
-
-* pg starts at its running value, which is pbias, and a short run from these
-* seeds gives its step. No plain operating point is solved: with the duty
-* loop free it failed to converge at slow. A reset drops the options set
-* here, so they are set again before each run.
-set pg_static = $running_pg
-alterparam ic_pg = $pg_static
 reset
-option trtol=40
-save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail_pg)
-+ v(xdut.xtank.xbank_a1) v(xdut.xtank.xbank_b1) v(xdut.xtank.xbank_a2) v(xdut.xtank.xbank_b2)
-+ v(xdut.xtank.xbank_a3) v(xdut.xtank.xbank_b3) v(xdut.xtank.xbank_a4) v(xdut.xtank.xbank_b4)
-+ v(xdut.xtank.xbank_a5) v(xdut.xtank.xbank_b5) v(xdut.xtank.xbank_a6) v(xdut.xtank.xbank_b6)
-+ v(xdut.xtank.xbank_a7) v(xdut.xtank.xbank_b7)
-tran 10p 12n 0 10p
-
-* The tail's step at the start moves pg, and the tank's growth from the kick
-* moves its common mode, which the MIMs carry onto the switch nodes, and
-* these return over some 30 ns. Each seed is set as far on the other side of
-* its running value as the short run leaves it, so that it lands there.
-let tank = v(xdut.outp) - v(xdut.outn)
-meas tran cycle_start when tank=0 rise=1 from=8n > /dev/null
-meas tran cycle_end when tank=0 rise=last > /dev/null
-meas tran pg_short avg v(xdut.xtank.xtail_pg) from=$&cycle_start to=$&cycle_end > /dev/null
-let pg_seed = $running_pg + $pg_static - pg_short
-alterparam ic_pg = $&pg_seed
-foreach node a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7
-  unlet level
-  meas tran level avg v(xdut.xtank.xbank_{$node}) from=$&cycle_start to=$&cycle_end > /dev/null
-  let seed = 2 * v(xdut.xtank.xbank_{$node})[0] - level
-  alterparam ic_{$node} = $&seed
-end
-destroy all
-
-* settled run, read over its last 12 ns. At slow the amplitude takes about
-* 10 ns to grow from the kick to within 0.1 % of its running value.
-reset
-option trtol=40
+option trtol=200
 save v(xdut.outp) v(xdut.outn)
 + v(xdut.xtank.xbank_a1) v(xdut.xtank.xbank_b1) v(xdut.xtank.xbank_a2) v(xdut.xtank.xbank_b2)
 + v(xdut.xtank.xbank_a3) v(xdut.xtank.xbank_b3) v(xdut.xtank.xbank_a4) v(xdut.xtank.xbank_b4)
 + v(xdut.xtank.xbank_a5) v(xdut.xtank.xbank_b5) v(xdut.xtank.xbank_a6) v(xdut.xtank.xbank_b6)
 + v(xdut.xtank.xbank_a7) v(xdut.xtank.xbank_b7)
-tran 10p 24n 0 10p
+
+* settled run, read over its last 24 ns and its switch nodes over the last
+* 12 ns. The kick leaves the a and b switch nodes of every unit some 4 mV
+* apart, which return with a time constant near 15 ns at slow, so the run
+* lasts 48 ns.
+tran $&tstep $&settled_stop 0 $&tstep
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let a1 = v(xdut.xtank.xbank_a1)

@@ -8,14 +8,15 @@ veltankclock startup_mc: enable edge at 5 ns, code 000, one mismatch sample a ru
 * thermal-noise charge of the tank at code 000, sqrt(kT C) with 3.3 pF
 ikick xdut.outn xdut.outp pulse(0 1.17u 5.5n 10p 10p 90p 1)
 
-* A fixed 10 ps step is enough for the envelope; trtol=40 keeps the step
-* fixed instead of cutting it at the buffer's edges. The run ends 190 ns after
-* the start, so the last 100 ns follow the clock's release at about 80 ns.
+* A fixed 15 ps step, as in the startup deck; trtol=200 keeps the grid even
+* instead of cutting it at the buffer's edges. The grid alone can read a peak
+* up to 0.4 % low. The run ends 190 ns after the start, so the last 100 ns
+* follow the clock's release at about 80 ns.
 .control
 set filetype=binary
 save v(xdut.outp) v(xdut.outn) v(en)
-option trtol=40
-tran 10p 190n 0 10p
+option trtol=200
+tran 15p 190n 0 15p
 let outp = v(xdut.outp)
 let outn = v(xdut.outn)
 let en = v(en)

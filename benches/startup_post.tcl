@@ -4,10 +4,16 @@ source [file join [file dirname [info script]] .. tools wave.tcl]
 set nodes {a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7}
 
 # The frequency 300 ns after the enable edge is read over the 20 ns before
-# that point, and the settled frequency over the last 12 ns of the seeded run.
+# that point, and the settled frequency over the last 24 ns of the seeded run,
+# whose levels are read over its last 12 ns.
 set settleTime 300e-9
 set settleWindow 20e-9
-set seededWindow 12e-9
+set seededWindow 24e-9
+set levelWindow 12e-9
+
+# The seeded run is settled once the halves of its window agree
+set amplitudeDrift 0.002
+set periodDrift 20e-6
 
 # A switch node has settled once its cycle means stay within band of its level
 # over the last 20 ns of the window.
@@ -31,6 +37,33 @@ proc load {path names} {
 proc before {values stop} {
     set last [lsearch -sorted -increasing -real -bisect [dict get $values time] $stop]
     dict map {name vector} $values {lrange $vector 0 $last}
+}
+
+# Fail unless the mean amplitude and the period over the two halves of the
+# window agree. The deck's 15 ps step moves single zero crossings by up to
+# 0.1 ps and single peaks by up to 0.3 %, which groups of five cycles would
+# read as drift.
+proc settledHalves {t tank from to} {
+    global amplitudeDrift periodDrift
+    set middle [expr {($from + $to) / 2.0}]
+    foreach part {first second} start [list $from $middle] end [list $middle $to] {
+        set amplitudes [dict get [wave::envelope $t $tank -from $start -to $end] amplitudes]
+        if {[llength $amplitudes] < 10} {
+            error [format "%d cycles in the %s half of the window, at least 10 expected" [llength $amplitudes] $part]
+        }
+        set amplitude($part) [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]
+        set period($part) [expr {1.0 / [wave::frequency $t $tank -from $start -to $end]}]
+    }
+    set amplitudeApart [expr {2.0 * abs($amplitude(second) - $amplitude(first)) / ($amplitude(first) + $amplitude(second))}]
+    set periodApart [expr {2.0 * abs($period(second) - $period(first)) / ($period(first) + $period(second))}]
+    if {$amplitudeApart > $amplitudeDrift} {
+        error [format "amplitude not settled: %.4f V over the first half, %.4f V over the second (%.3f %% apart, %.3f %% allowed)" \
+            $amplitude(first) $amplitude(second) [expr {100 * $amplitudeApart}] [expr {100 * $amplitudeDrift}]]
+    }
+    if {$periodApart > $periodDrift} {
+        error [format "period not settled: %.4f ps over the first half, %.4f ps over the second (%.1f ppm apart, %.1f ppm allowed)" \
+            [expr {$period(first) * 1e12}] [expr {$period(second) * 1e12}] [expr {1e6 * $periodApart}] [expr {1e6 * $periodDrift}]]
+    }
 }
 
 # Mean of x over the whole tank cycles between from and to
@@ -193,11 +226,12 @@ wave::run {
         set ts [dict get $seeded time]
         set tankSettled [wave::subtract [dict get $seeded outp] [dict get $seeded outn]]
         lassign [wave::window $ts $seededWindow] seededFrom seededTo
-        if {[catch {wave::settled $ts $tankSettled -from $seededFrom -to $seededTo} message]} {
+        if {[catch {settledHalves $ts $tankSettled $seededFrom $seededTo} message]} {
             error "seeded run: $message"
         }
         set settled [wave::frequency $ts $tankSettled -from $seededFrom -to $seededTo]
-        set amplitudes [dict get [wave::envelope $ts $tankSettled -from $seededFrom -to $seededTo] amplitudes]
+        lassign [wave::window $ts $levelWindow] levelFrom levelTo
+        set amplitudes [dict get [wave::envelope $ts $tankSettled -from $levelFrom -to $levelTo] amplitudes]
         set amplitude [expr {[tcl::mathop::+ {*}$amplitudes] / [llength $amplitudes]}]
         if {abs($amplitude - $level) > $amplitudeMatch * $level} {
             error [format "seeded run: amplitude %.4f V against %.4f V before the code step, more than %.1f %% apart" \
@@ -205,7 +239,7 @@ wave::run {
         }
         foreach node $nodes {
             set running [cycleMean $t $tank [dict get $run $node] [expr {$step - $reference}] $step]
-            set seededLevel [cycleMean $ts $tankSettled [dict get $seeded $node] $seededFrom $seededTo]
+            set seededLevel [cycleMean $ts $tankSettled [dict get $seeded $node] $levelFrom $levelTo]
             if {abs($seededLevel - $running) > $switchMatch} {
                 error [format "seeded run: %s at %.4f V against %.4f V before the code step, more than %.0f mV apart" \
                     $node $seededLevel $running [expr {1e3 * $switchMatch}]]

@@ -510,33 +510,44 @@ with every wire capacitance of the extraction kept.
 Crossings
 ---------
 
-``make crossings`` runs pushing, startup, bankstep, dutyloop and decap_z at
-the crossings of the specification's ranges, on the extracted core, outside
-CI: ff_low (ff, 1.08 V, 110 C), ss_pbcs (ss, 1.08 V, -20 C, res, cap and hbt
-at bcs), ff_pwcs (ff, 1.32 V, 110 C, at wcs), tt_pbcs and tt_pwcs. Runs of
-2026-12-25 on the circuit as committed with this table:
+``make crossings`` runs pushing, startup, dutyloop and decap_z at the
+crossings of the specification's ranges, on the extracted core, outside CI:
+ff_low (ff, 1.08 V, 110 C), ss_pbcs (ss, 1.08 V, -20 C, res, cap and hbt at
+bcs), ff_pwcs (ff, 1.32 V, 110 C, at wcs), tt_pbcs and tt_pwcs. The runs
+below are of 2026-12-25 on the circuit as committed with this table, each
+crossing in a folder of its own (``signoff sim signoff/crossings.toml BENCH
+--corner C``): pushing in build/lead/xpush4_ss_pbcs, xpush2_ff_pwcs and
+xpush3_tt_*, startup and dutyloop in build/start/crossings_* and
+dutyloop_*. Pushing is the worst interval, always code 000 from 1.08 to
+1.14 V; the pushing deck sets the supply itself, so ff_low is the fast
+corner's run. The runs at ff_pwcs and tt_* had code 111's step run at 8 ns,
+which leaves code 000 as it is. Start-up figures are code
+111 / code 000.
 
-========== ===================== ================== ================= =============
-crossing   pushing (MHz/V)       switch_min_v (V)   settle (ns)       z_max (ohm)
-========== ===================== ================== ================= =============
-ff_low     9.76                  0.058              54.2              0.837
-ss_pbcs    11.57                 0.036              46.5              0.864
-ff_pwcs    5.76                  0.074              79.6              0.817
-tt_pbcs    11.46                 0.054              53.6              0.845
-tt_pwcs    5.78                  0.054              60.4              0.832
-========== ===================== ================== ================= =============
+========== ========== ============= ============= ============= ============= ======== =========
+crossing   pushing    t90 (ns)      error (ppm)   switch_min    settle (ns)   dutyloop z_max
+           (MHz/V)                                (V)                         (%)      (ohm)
+========== ========== ============= ============= ============= ============= ======== =========
+ff_low     fast run   9.80 / 5.93   25.5 / 62.0   .0581 / .0626 52.5 / 51.6   4.45     0.837
+ss_pbcs    11.45      28.59 / 14.01 1.3 / 34.7    .0386 / .0402 46.3 / 45.5   9.68     0.864
+ff_pwcs    5.57       see below     none / 63.4   .0758 / .0870 86.1 / 58.1   4.23     0.817
+tt_pbcs    10.98      11.34 / 5.23  18.2 / 71.7   .0552 / .0573 47.1 / 46.1   6.39     0.845
+tt_pwcs    5.53       15.35 / 6.48  5.3 / 41.0    .0553 / .0636 61.1 / 56.6   4.11     0.832
+========== ========== ============= ============= ============= ============= ======== =========
 
-Pushing is the worst interval at code 000, always the one from 1.08 to
-1.14 V, against 20 MHz/V (code 111 read at most 4.8 MHz/V). The pushing runs
-(``signoff sim signoff/crossings.toml pushing``, build/crossings_push) met
-the bench's 20-minute limit under load with seven of their ten
-files written, the supplies up to 1.26 V at code 000 and 1.20 V at code 111,
-and the figures were read from those files with the post script's own
-measurement (wave::frequency over the last 32 ns). The bench's settled check
-passed on every file but two at ss_pbcs, code 000 at 1.08 and 1.14 V, where
-the amplitude moved by 0.232 % and 0.207 % over the window against 0.2 %;
-signoff/pending lists that crossing. bankstep and decap_z ran whole
-(build/crossings_bank).
+Every start-up run read no early edge and no runt, and the envelope varied by
+at most 0.41 %. At ff_pwcs, code 111, the startup deck's 410 ns run ends
+before the switch nodes settle after the step to code 000 (a1 at 0.626 and
+0.615 V over its last 20 ns), so its post fails; a 490 ns run of the same
+deck read t90 5.92 ns, the settling 86.1 ns against 100 and no frequency
+error, because its seeded run's period halves were 39.8 ppm apart against
+20. The switch nodes return there with a time constant near 50 ns, through
+the bank's feed resistors at wcs and the follower's lift at 1.32 V.
+signoff/pending lists that crossing. The pushing runs all passed the deck's
+settled check and the landing of pg within 0.25 mV; the 11.45 and 10.98 MHz/V
+at the pbcs crossings miss the stretch goal of 10 MHz/V, which signoff/pending
+keeps. decap_z is from the earlier run (build/crossings_bank), the decoupling
+being unchanged since.
 
 Clock release and the duty loop
 -------------------------------
@@ -678,16 +689,35 @@ instead of a plain operating point. Runs of the deck at slow and fast
 (``signoff sim ... pushing``, 2026-12-25, 17:40) had no failed operating
 point.
 
-With clk running, pushing at fast reads more than with clk held. From 1.08
-to 1.14 V at code 000 the frequency fell by 1.35 MHz (22.5 MHz/V) against
-0.58 MHz (9.7 MHz/V) with the release not seeded, where clk stays held for
-the whole 20 ns run; the other intervals read 7 to 9 MHz/V either way, and
-the period still moves by about 15 ppm over a window with clk running
-against 5 ppm held. The buffer's input pair loads the tank through its
-54 fF coupling capacitors, and its bias and the duty loop's correction
-move with the supply. Earlier pushing figures, including the crossings
-table, were read with clk held. This is open: the row holds 25 MHz/V there
-with 10 % to spare, short of the 20 % aimed at.
+Pushing at fast then read 22.5 MHz/V from 1.08 to 1.14 V at code 000 with
+clk running, against 9.75 MHz/V in an earlier run with clk held, and the
+buffer was taken for the cause. It was the deck's seed of MT's gate. Each
+supply's static pbias came from a 20 ps run in which pg was still held at
+the previous point's seed, and pbias follows pg through R_F by about a tenth
+(0.102 at fast), so the static value was several mV off, and the seed's
+formula ignored the same pull. pg then sat 1.06 mV above pbias at 1.08 V and
+0.80 mV below it at 1.14 V, and at about 205 ppm of frequency per mV of pg
+that is 12.7 MHz/V. The offset lasts for the filter's few hundred ns, so it
+is constant inside a 20 ns run and the settled check cannot see it. Scratch
+decks at fast, code 000 (build/push, 4 ps, frequency from 8 to 20 ns) read
+22.48 MHz/V with clk running, 22.64 with clk held and 22.91 with the buffer
+on an ideal 1.2 V supply of its own under the old seeding, and 9.59, 9.76
+and 10.02 under the new one, so the buffer's share is within 0.4 MHz/V.
+
+The static runs now leave pg unseeded, a 20 ps run with pg seeded 20 mV
+above pbias reads the pull, and the seed is pg_static + (pbias_running -
+pg_running) / (1 - pull). Each code has its own step run at each supply,
+since code 111 with code 000's step landed up to 1.34 mV off at slow. Code
+111's lasts 12 ns and is read over its last 3 ns: its kick, sized at 1.2 V,
+overshoots the smaller amplitude at 1.08 V, and at slow the tank and pg took
+about 8 ns to come back, so an 8 ns step run left pg 0.27 mV off there. The runs write pg and pbias, and the post fails a window in which pg
+sits more than 0.25 mV from pbias (about 1.7 MHz/V at fast, code 000). A
+first limit of 0.15 mV failed at ss, 1.08 V, -20 C with res and cap at bcs,
+code 111, where the tank still grows into the window and pg sat 0.217 mV off
+after a 6 ns step run and 0.177 mV after an 8 ns one. With the new
+seeding and code 111 still on code 000's step (``signoff sim`` of the
+scratch deck, build/push/sim_*), pushing read at most 9.59 MHz/V at fast,
+7.79 at tt and 4.56 at slow, always at code 000 from 1.08 to 1.14 V.
 
 Both tank nodes seeded at the same voltage failed at slow, code 000, 1.2 V,
 where the quad sits at its balance point, so the decks keep the 10 mV
@@ -834,6 +864,93 @@ a whole half period; a second latch stage would retime it. A bench that
 drops en at several phases of clk is not written; the powerup bench's single
 disable edge can miss a phase-dependent runt.
 
+Seeded start-up reference at slow, and its step
+-----------------------------------------------
+
+The startup deck's seeded run at slow, code 000, sat 2.6 mV from the enable
+run on switch node a1, so frequency_error_ppm had no reference there. The
+tail node started at its static value, 0.968 V against 0.833 V running; its
+fall stepped pg down by 4.7 mV through MT's gate capacitance and lifted the
+tank's common mode by 55 mV for about 1.5 ns, and the switch nodes and vb
+took over 70 ns to come back (scratch runs at slow, code 000). The old seed
+correction, twice the seed less a trial run's level, then pulled vb down by
+1.7 mV. The seeded run now seeds the tail node too, and pg and the switch
+nodes straight at the enable run's running levels, in one 48 ns run without
+the 12 ns trial run. vb then settles within 6 ns, and the worst switch node
+lands 0.51 mV from the enable run's level.
+
+Both runs now take a 15 ps step with trtol=200, which keeps the grid nearly
+even, and the enable run ends at 410 ns, 100 ns after the code step. Scratch
+runs of 160 ns at tt took 151 s at 10 ps with trtol=40, 126 s at 15 ps with
+trtol=40, 94 s at 15 ps with trtol=200 and 133 s at 20 ps; at 15 ps with
+trtol=40 the uneven steps read the envelope three times as rough (0.248
+against 0.078 % at tt). Against 10 ps at tt the step reads the frequency
+0.46 % and the amplitude 1.1 % low, and t90 about 2 % longer at slow; both
+runs share it, so the error figure compares like with like. At tt the deck's
+CPU fell from 1019 to 674 s for both codes, and at slow, code 000, from 504
+to 300 s.
+
+The seeded run counts as settled when the two halves of its last 24 ns agree,
+the amplitude within 0.2 % and the period within 20 ppm. The old check
+compared the first and last five cycles of a 12 ns window, and at 15 ps it
+read 76 ppm at tt, code 000: where the step is still cut, zero crossings
+shift by 0.02 to 0.12 ps, and a 72 ns seeded run read the same 17.1 ppm
+between the halves of 24 to 48 ns as of 48 to 72 ns, so this is step noise,
+not settling. That check is the deck's weak point: tt, code 000, reads
+17.1 ppm of its 20, and ff_pwcs, code 111, fails it (crossings). Tests of the
+post give the check drifts of 30 ppm and 0.3 % (growing and shrinking),
+which fail, and 10 ppm and 0.1 %, which pass. Figures of these runs, code
+111 / code 000 (``signoff sim ... startup``, build/start): frequency error
+7.0 / 44.6 ppm at tt, 5.4 / 16.6 at slow and 31.5 / 75.3 at fast, all with
+a reference.
+
+Stop retimed on a whole clock-low
+---------------------------------
+
+The clean-clone run of 8c8a8b2 read one runt in powerup at tt, code 000: a
+70.2 ps high pulse 0.58 ns after the disable edge, where pass cleared within
+20 ps of inv3 rising. In a scratch sweep that drops en at eight phases of clk
+20 ns after a seeded start (build/stop/sweep, whole circuit, 10 ps step), the
+old buffer at slow, code 000, cleared pass 17 to 62 ps after inv3 rose at
+every phase run: its clear took about 240 ps from the clock's fall against a
+half period of 268 ps.
+
+vtc_buf now samples en before the run latch. A ratioed stage (MNM5 against
+MPM5, whose gate sits on vss) trips at about 0.74 V at every corner, so en is
+seen early in its fall; it draws 14 to 24 uA while en is high. A latch passes
+it to en_sampled only while inv2 is high, with an always-on weak keeper. The
+run latch takes en_sampled and is clocked from inv2, so run changes only early
+in a clock-high, and pass clears through inv3_b (MN5C1 4 um over MN5C0 3 um),
+so it falls only inside a whole clock-low of inv3. The retiming adds up to
+half a period of stop latency.
+
+With this buffer the sweep at slow, code 000, read pass falling 138 to 144 ps
+after inv3 fell and 81 to 96 ps before it rose, the last edge 0.80 to
+1.31 ns after en and no pulse under 45 % of the period. The powerup bench
+(``signoff sim ... powerup``, no seed) read no runt at tt, slow and fast,
+code 000, and slow, code 111, with the last edge 0.77 to 1.29 ns after en;
+tt and fast, code 111, ran on an earlier cut of the same scheme, also
+without runts. buffer_mc at tt read 50.051 % against 50.054 % before, and
+the dutyloop overshoot 5.07 % against 4.62 % at tt.
+
+Failures on the way. Clocking the latch and the clear from clock_b was too
+slow at slow, where clock_b lags clock by about 100 ps. Clearing on inv2
+started 78 ps before inv3 fell and stalled pass at 0.8 V on the decaying
+tank. A sampling latch driven by clock on one side and inv2 on the other let
+a late en reach the run latch after it opened. A clocked keeper hung near
+its midpoint for about 200 ps when en came late and cost a whole period. A
+skewed inverter sensed en only near 0.4 V at slow and cold. One earlier cut
+gave a runt in powerup at slow, code 000 (a low pulse of 38.8 % of the
+period, the last edge 1.95 ns after en), where the decaying input already
+gave short pulses about 1 ns after en; the earlier sense moved that case into
+an earlier window. Open: the worst phase at slow stops about 1.3 ns after en,
+close to where the unseeded powerup run sees the input degrade, so the margin
+there rests on the tank keeping its swing for that long; keeping the core's
+foot switch closed a little longer after en falls would widen it. The sweep
+with this buffer was run at slow, code 000, alone, and is not part of the
+sign-off: eight phases at two codes would cost about 2.7 CPU minutes per
+corner.
+
 Clean-clone run of the cut-down benches
 ---------------------------------------
 
@@ -872,3 +989,46 @@ at code 000, with clk running). Start-up at slow read t90 47.02 and 17.79 ns
 000 the seeded run again sat off on switch node a1, so that figure alone is
 missing and listed in signoff/pending, with the runt at the disable edge at
 tt, code 000. Pushing, at 13.0 to 14.3 min a corner, was the longest run.
+
+Sign-off CPU, second cut
+------------------------
+
+The clean-clone runs of 2277781 and 9f3e0b8 took 32 and 37 min, about 250 CPU
+minutes under the sign-off's eight parallel runs, with powerup starting last
+and running alone at the end. Changes since:
+
+- startup at a 15 ps step, without its trial run (above), about a third less.
+- startup_mc at the same 15 ps step with trtol=200: 137 to 158 s a sample at
+  tt under load, and t90 of 3.97 to 4.39 ns and an envelope of 0.795 to
+  0.966 % over the five samples, against 3.91 to 4.26 ns and 0.674 to 0.87 %
+  at 10 ps (``signoff sim ... startup_mc``, build/lead/smc15).
+- powerup drops en 55 ns after clk's first edge instead of at a fixed time
+  set by the slowest corner. A bench timer does it: a node charges at 1 V/us
+  from clk's first edge, and at 55 mV a second one ramps the current that
+  pulls en down through its 200 ohm within 1 ns; ngspice stops the run 12 ns
+  after the edge (``stop when``). At tt, code 000, the run now ends at 188 ns
+  instead of 277 ns and took 166 s; slow is unchanged, since it released
+  latest. The edge falls at 56.3 to 56.6 ns after the release in every run.
+- spur at a 6 ps step. At tt it read -68.36 dBc against -67.99 at 4 ps, 0.37 dB
+  apart with 18 dB to the limit, and the run took 100 s against 121 s.
+- buffer_mc at an 8 ps step over 60 ns, read from 50 ns. At 45 ns the
+  mismatch sample with the largest offset (sample 11) was not settled: its
+  duty read 48.640 % over 35 to 45 ns against 48.448 % over 80 to 90 ns, the
+  loop's overshoot still decaying. At 8 ps over 60 ns it reads 48.476 %, and
+  the run costs no more than before (36 s against 30 s for the old nominal
+  run on a quieter machine).
+- The rows that run mismatch samples come last in signoff/veltankclock.toml,
+  so their short runs fill the machine behind the long ones, and make check
+  runs the drawn core's sign-off, the rule check and the tests beside the
+  whole circuit's sign-off instead of after it.
+- pushing gained two 20 ps runs per supply and a step run for code 111, about
+  6 % more (the pushing note above).
+
+Kept as they were: band, whose 6 ps step reads the band edges about 2.5 MHz
+low already, and the solver. ngspice with the KLU solver and with the sparse
+one took 143 s alike on the spur deck, and a scratch run's profile put 85 %
+of the time in loading the devices, so only fewer simulated ns help. reltol
+1e-3 saved 6 % of the iterations and failed the spur deck's operating point.
+The band runs at slow and at slow and -20 C are the same run, twice, because
+the swing row asks for both ends of the temperature range at the slow corner,
+whose temperature is -20 C already.

@@ -242,3 +242,25 @@ faults that the benches hid.
        pair's bias mirror and error tail follow the delayed tail_gate.
      - powerup_runt_pulses at codes 000 and 111 at every corner; scratch
        runs at four phases (doc/design_notes.rst, runt at the disable edge)
+   * - 21
+     - At tt, code 000, a disable edge gave a high pulse of 70.2 ps 0.58 ns
+       after en fell: at that phase of en against clk, pass cleared within
+       20 ps of inv3 rising, so the stop rested on a gate delay.
+     - serious
+     - A sampling latch passes en to the run latch only while inv2 is high,
+       the run latch is clocked from inv2, and pass clears through inv3_b, so
+       pass falls only inside a whole clock-low of inv3.
+     - powerup_runt_pulses at codes 000 and 111 at every corner; a scratch
+       sweep of eight phases of en at slow, code 000 (doc/design_notes.rst,
+       stop retimed on a whole clock-low)
+   * - 22
+     - Pushing at fast read 22.5 MHz/V from 1.08 to 1.14 V at code 000. The
+       deck's seed of MT's gate left pg 1.06 mV above pbias at 1.08 V and
+       0.80 mV below it at 1.14 V, an offset that lasts for the filter's few
+       hundred ns and so passed the settled check.
+     - serious
+     - The static pbias is read with pg unseeded, the seed allows for the
+       share of pg that pbias follows through R_F, each code has its own
+       step run, and the post checks pg against pbias in every window.
+     - pushing at every corner (its post fails a window with pg more than
+       0.25 mV from pbias); the crossings table

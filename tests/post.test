@@ -205,15 +205,18 @@ proc pushingFrequency {code millivolts} {
     }
 }
 
-proc pushingSet {name} {
+# pg sits landing volts above pbias in every run
+proc pushingSet {name {landing 0.0}} {
     global pushingSupplies
     set folder [cases::folder $name]
     set t [cases::grid 4e-12 14e-9]
+    set pbias [lmap time $t {expr {0.7}}]
+    set pg [lmap time $t {expr {0.7 + $landing}}]
     foreach code {000 111} {
         foreach millivolts $pushingSupplies {
             lassign [tankPair $t [expr {[pushingFrequency $code $millivolts] * 1e6}] 0.8] outp outn
             cases::write [file join $folder pushing_c${code}_v$millivolts.raw] \
-                [dict create time $t v(outp) $outp v(outn) $outn]
+                [dict create time $t v(outp) $outp v(outn) $outn v(pg) $pg v(pbias) $pbias]
         }
     }
     return $folder
@@ -226,6 +229,20 @@ test "post pushing: slopes of a known pushing, one per interval and code" {
     set result [runPost pushing $pushingFolder]
     succeeded $result
     nearAll [figures $result pushing_mhz_per_v] {50 50 50 50 42 6 54 102} 0.02 pushing_mhz_per_v
+}
+
+test "post pushing: pg 0.2 mV off pbias passes, 0.3 mV either way fails" {
+    succeeded [runPost pushing [pushingSet pushing_near 0.2e-3]]
+    failedWith [runPost pushing [pushingSet pushing_high 0.3e-3]] "wave: code 000 at 1080 mV: pg sits 0.300 mV from pbias*"
+    failedWith [runPost pushing [pushingSet pushing_low -0.3e-3]] "wave: code 000 at 1080 mV: pg sits -0.300 mV from pbias*"
+}
+
+test "post pushing: a run without pg fails" {
+    set folder [cases::folder pushing_no_pg]
+    set t [cases::grid 4e-12 14e-9]
+    lassign [tankPair $t 2e9 0.8] outp outn
+    cases::write [file join $folder pushing_c000_v1080.raw] [dict create time $t v(outp) $outp v(outn) $outn]
+    failedWith [runPost pushing $folder] "wave: pushing_c000_v1080.raw: no vector pg*"
 }
 
 test "post pushing: a missing supply point fails" {
@@ -342,7 +359,7 @@ proc startupRun {name args} {
         code 111 frequency 2e9 ramp 20e-9 modulation 0.01 offset 150e-6 stop 430e-9 step 310e-9 skew 0.0
         en {0 0 5e-9 0 6e-9 1.2} release 60e-9 clock {}
         dips {a1 5.5e-9 60e-9 0.4 b7 310e-9 340e-9 0.32 a1 310e-9 380e-9 0.5} creep 0
-        seededAmplitude 0.6 seededDrift 0.0 seededShift {}
+        seededAmplitude 0.6 seededDrift 0.0 seededShift {} seededGrowth 0.0 seededJitter 0.0
     } $args]
     dict with options {}
     set folder [cases::folder $name]
@@ -383,8 +400,11 @@ proc startupRun {name args} {
     cases::write [file join $folder startup.raw] $vectors
 
     set t [cases::grid 25e-12 24e-9]
+    set beat [expr {7.0 / $frequency}]
     set tank [lmap time $t {
-        expr {$seededAmplitude * [startupClip [expr {2.0 * $pi * $frequency * $time * (1.0 + $seededDrift * $time / 24e-9) + 0.3}]]}
+        set wander [expr {$seededJitter * ($time / $beat - floor($time / $beat) - 0.5)}]
+        set amplitude [expr {$seededAmplitude * (1.0 + $seededGrowth * $time / 24e-9)}]
+        expr {$amplitude * [startupClip [expr {2.0 * $pi * $frequency * ($time + $wander) * (1.0 + $seededDrift * $time / 24e-9) + 0.3}]]}
     }]
     lassign [cases::pair $tank 0.45] outp outn
     set vectors [dict create time $t v(outp) $outp v(outn) $outn]
@@ -559,6 +579,35 @@ proc noReference {result pattern} {
 
 test "post startup: a seeded run that drifts gives no frequency error" {
     noReference [runPost startup [startupRun startup_drift seededDrift 1e-4]] "seeded run: period not settled*"
+}
+
+# The halves of the seeded window differ in period by the drift, 30 ppm, and
+# in mean amplitude by half the growth, 0.3 %, both against their allowances
+# of 20 ppm and 0.2 %; 10 ppm and 0.1 % pass.
+test "post startup: a seeded run that drifts just over its allowances gives no frequency error" {
+    noReference [runPost startup [startupRun startup_drift30 seededDrift 30e-6]] \
+        "seeded run: period not settled: * (30.? ppm apart, 20.0 ppm allowed)*"
+    noReference [runPost startup [startupRun startup_grow seededGrowth 0.006]] \
+        "seeded run: amplitude not settled: 0.6009 V over the first half, 0.6027 V over the second (0.299 % apart, 0.200 % allowed)*"
+    noReference [runPost startup [startupRun startup_shrink seededGrowth -0.006]] \
+        "seeded run: amplitude not settled: 0.59?? V over the first half, 0.59?? V over the second (0.3?? % apart, 0.200 % allowed)*"
+    foreach {name option value} {startup_drift10 seededDrift 10e-6 startup_grow1 seededGrowth 0.002} {
+        set result [runPost startup [startupRun $name $option $value]]
+        succeeded $result
+        if {[llength [figures $result frequency_error_ppm]] != 1} {
+            error "$name: no frequency error"
+        }
+    }
+}
+
+# Zero crossings that wander by 0.08 ps in a sawtooth over seven cycles, as
+# a fixed step grid leaves them, move the period of the first and last five
+# cycles of a 12 ns window by 32 ppm, but that of the halves of the 24 ns
+# window by under 1 ppm
+test "post startup: a seeded run whose crossings wander with the step grid gives the frequency error" {
+    set result [runPost startup [startupRun startup_wander seededJitter 0.08e-12]]
+    succeeded $result
+    nearAll [figures $result frequency_error_ppm] 150.0 8.0 frequency_error_ppm
 }
 
 test "post startup: a seeded run away from the enable run's state gives no frequency error" {
