@@ -3,9 +3,10 @@ veltankclock band: frequency, swing, duty and power at every code
 .include ../netlist/vtc_top.sp
 .include fixture.sp
 
-* maximum step, 6 ps in every sign-off run, which reads the frequency about
-* 0.14 % low (doc/design_notes.rst, time step)
-.param tstep=6p
+* maximum step, 8 ps in every sign-off run, which reads the frequency about
+* 0.22 % low, 1.6 MHz below a 6 ps step at 1866 MHz (doc/design_notes.rst,
+* sign-off CPU)
+.param tstep=8p
 .csparam tstep={tstep}
 
 * differential seed of 10 mV about the tank's common mode, and a charge

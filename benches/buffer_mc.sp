@@ -36,13 +36,14 @@ cclk clk 0 50f
 * The operating point charges the coupling capacitors to the drive's common
 * mode. The duty loop peaks about 30 ns after the start, and the mismatch
 * sample with the largest offset is within 0.02 % of its final duty only from
-* 50 ns, so the post script measures 50 to 60 ns. An 8 ps step with trtol=40
-* reads that sample's duty 0.014 % above a 6 ps step.
+* 50 ns, so the post script measures 50 to 60 ns. A 12 ps step with
+* trtol=200, which keeps the grid even, reads that sample's duty 0.012 %
+* below an 8 ps step with trtol=40 and 0.017 % below a 6 ps step.
 .control
 set filetype=binary
 save v(clk) v(vdd)
-option trtol=40
-tran 8p 60n 0 8p
+option trtol=200
+tran 12p 60n 0 12p
 let clk = v(clk)
 let vdd = v(vdd)
 write buffer_mc.raw clk vdd

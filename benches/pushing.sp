@@ -63,20 +63,22 @@ destroy all
 
 * a long run at code 000 and 1.2 V gives the running common mode, the kick
 * that lands the tank on its running amplitude, and the duty loop's running
-* point
+* point. It takes a 6 ps step, since it reads no frequency. At fast its
+* averages over 48 to 56 ns were within 1 mV of those over 72 to 80 ns, and
+* the common mode within 1.6 mV.
 reset
-tran $&tstep 80n 0 $&tstep
+tran 6p 56n 0 6p
 let tank = v(xdut.outp)-v(xdut.outn)
 let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
-meas tran running_cm avg tank_cm from=72n to=80n > /dev/null
+meas tran running_cm avg tank_cm from=48n to=56n > /dev/null
 meas tran kick_high max tank from=0.05n to=0.75n > /dev/null
 meas tran kick_low min tank from=0.05n to=0.75n > /dev/null
-meas tran run_high max tank from=79.2n to=80n > /dev/null
-meas tran run_low min tank from=79.2n to=80n > /dev/null
-meas tran duty_p_running avg v(xdut.xbuf.duty_p) from=72n to=80n > /dev/null
-meas tran duty_n_running avg v(xdut.xbuf.duty_n) from=72n to=80n > /dev/null
-meas tran vcm_p_running avg v(xdut.xbuf.vcm_p) from=72n to=80n > /dev/null
-meas tran vcm_n_running avg v(xdut.xbuf.vcm_n) from=72n to=80n > /dev/null
+meas tran run_high max tank from=55.2n to=56n > /dev/null
+meas tran run_low min tank from=55.2n to=56n > /dev/null
+meas tran duty_p_running avg v(xdut.xbuf.duty_p) from=48n to=56n > /dev/null
+meas tran duty_n_running avg v(xdut.xbuf.duty_n) from=48n to=56n > /dev/null
+meas tran vcm_p_running avg v(xdut.xbuf.vcm_p) from=48n to=56n > /dev/null
+meas tran vcm_n_running avg v(xdut.xbuf.vcm_n) from=48n to=56n > /dev/null
 let kick = 2p * (run_high - run_low) / (kick_high - kick_low)
 set kick_0 = $&kick
 let share = duty_p_running / 1.2

@@ -44,14 +44,15 @@ ikick xdut.outn xdut.outp pulse(0 {kick/100p} {kick_time} 10p 10p 90p 1)
 .ic v(xdut.xtank.xbank_a7)={ic_a7} v(xdut.xtank.xbank_b7)={ic_b7}
 .endif
 
-* A fixed 15 ps step in both runs, so the error figure compares like with
+* A fixed 12 ps step in both runs, so the error figure compares like with
 * like. trtol=200 keeps the truncation-error control from cutting the step
-* at the clk edges. At trtol=40 the same step cost a third more CPU, and its
-* uneven steps read the tank envelope three times as rough. At tt this step
-* reads the frequency 0.46 % and the amplitude 1.1 % below a 10 ps step. The
-* steps still cut where Newton fails shift single zero crossings by up to
-* 0.1 ps, so the post reads the seeded run's settling over 12 ns halves.
-.param tstep=15p stop=410n settled_stop=48n
+* at the clk edges; at trtol=40 a 15 ps step cost a third more CPU, and its
+* uneven steps read the tank envelope three times as rough. The steps still
+* cut where Newton fails shift single zero crossings by up to 0.1 ps, so the
+* post reads the seeded run's settling over 12 ns halves. At 15 ps those
+* shifts beat with the period at tt, code 000, and the halves read 23.6 ppm
+* apart against 3.4 ppm at 12 ps and 2.5 ppm at 10 ps.
+.param tstep=12p stop=410n settled_stop=48n
 .csparam tstep={tstep}
 .csparam stop={stop}
 .csparam settled_stop={settled_stop}

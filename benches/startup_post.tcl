@@ -40,7 +40,7 @@ proc before {values stop} {
 }
 
 # Fail unless the mean amplitude and the period over the two halves of the
-# window agree. The deck's 15 ps step moves single zero crossings by up to
+# window agree. The deck's 12 ps step moves single zero crossings by up to
 # 0.1 ps and single peaks by up to 0.3 %, which groups of five cycles would
 # read as drift.
 proc settledHalves {t tank from to} {

@@ -521,7 +521,8 @@ xpush3_tt_*, startup and dutyloop in build/start/crossings_* and
 dutyloop_*. Pushing is the worst interval, always code 000 from 1.08 to
 1.14 V; the pushing deck sets the supply itself, so ff_low is the fast
 corner's run. The runs at ff_pwcs and tt_* had code 111's step run at 8 ns,
-which leaves code 000 as it is. Start-up figures are code
+which leaves code 000 as it is, and the startup runs took the deck's earlier
+15 ps step. Start-up figures are code
 111 / code 000.
 
 ========== ========== ============= ============= ============= ============= ======== =========
@@ -879,16 +880,20 @@ nodes straight at the enable run's running levels, in one 48 ns run without
 the 12 ns trial run. vb then settles within 6 ns, and the worst switch node
 lands 0.51 mV from the enable run's level.
 
-Both runs now take a 15 ps step with trtol=200, which keeps the grid nearly
-even, and the enable run ends at 410 ns, 100 ns after the code step. Scratch
-runs of 160 ns at tt took 151 s at 10 ps with trtol=40, 126 s at 15 ps with
+Both runs now take a 12 ps step with trtol=200, which keeps the grid nearly
+even, and the enable run ends at 410 ns, 100 ns after the code step. A first
+cut at 15 ps failed the seeded run's settled check in the clean-clone run of
+5ec4b70 at tt, code 000 (its halves 23.6 ppm apart against 20), while every
+other run read at most 8.5 ppm; the same run read 3.4 ppm at 12 ps and
+2.5 ppm at 10 ps, taking 367 and 429 s, so the 15 ps grid beat with that
+period. Scratch runs of 160 ns at tt took 151 s at 10 ps with trtol=40, 126 s at 15 ps with
 trtol=40, 94 s at 15 ps with trtol=200 and 133 s at 20 ps; at 15 ps with
 trtol=40 the uneven steps read the envelope three times as rough (0.248
-against 0.078 % at tt). Against 10 ps at tt the step reads the frequency
-0.46 % and the amplitude 1.1 % low, and t90 about 2 % longer at slow; both
-runs share it, so the error figure compares like with like. At tt the deck's
-CPU fell from 1019 to 674 s for both codes, and at slow, code 000, from 504
-to 300 s.
+against 0.078 % at tt). Against 10 ps at tt the 15 ps step read the
+frequency 0.46 % and the amplitude 1.1 % low, and t90 about 2 % longer at
+slow; both runs share the step, so the error figure compares like with like.
+At 15 ps the deck's CPU at tt fell from 1019 to 674 s for both codes, and at
+slow, code 000, from 504 to 300 s.
 
 The seeded run counts as settled when the two halves of its last 24 ns agree,
 the amplitude within 0.2 % and the period within 20 ppm. The old check
@@ -896,13 +901,14 @@ compared the first and last five cycles of a 12 ns window, and at 15 ps it
 read 76 ppm at tt, code 000: where the step is still cut, zero crossings
 shift by 0.02 to 0.12 ps, and a 72 ns seeded run read the same 17.1 ppm
 between the halves of 24 to 48 ns as of 48 to 72 ns, so this is step noise,
-not settling. That check is the deck's weak point: tt, code 000, reads
-17.1 ppm of its 20, and ff_pwcs, code 111, fails it (crossings). Tests of the
+not settling. That check is the deck's weak point: the 12 ps step keeps it
+clear at tt, code 000 (3.4 ppm), and ff_pwcs, code 111, failed it at 15 ps
+(crossings). Tests of the
 post give the check drifts of 30 ppm and 0.3 % (growing and shrinking),
 which fail, and 10 ppm and 0.1 %, which pass. Figures of these runs, code
-111 / code 000 (``signoff sim ... startup``, build/start): frequency error
-7.0 / 44.6 ppm at tt, 5.4 / 16.6 at slow and 31.5 / 75.3 at fast, all with
-a reference.
+111 / code 000 at 15 ps (``signoff sim ... startup``, build/start):
+frequency error 7.0 / 44.6 ppm at tt, 5.4 / 16.6 at slow and 31.5 / 75.3 at
+fast, all with a reference.
 
 Stop retimed on a whole clock-low
 ---------------------------------
@@ -997,35 +1003,47 @@ The clean-clone runs of 2277781 and 9f3e0b8 took 32 and 37 min, about 250 CPU
 minutes under the sign-off's eight parallel runs, with powerup starting last
 and running alone at the end. Changes since:
 
-- startup at a 15 ps step, without its trial run (above), about a third less.
-- startup_mc at the same 15 ps step with trtol=200: 137 to 158 s a sample at
+- startup at a 12 ps step, without its trial run (above).
+- startup_mc at a 15 ps step with trtol=200: 137 to 158 s a sample at
   tt under load, and t90 of 3.97 to 4.39 ns and an envelope of 0.795 to
   0.966 % over the five samples, against 3.91 to 4.26 ns and 0.674 to 0.87 %
   at 10 ps (``signoff sim ... startup_mc``, build/lead/smc15).
-- powerup drops en 55 ns after clk's first edge instead of at a fixed time
-  set by the slowest corner. A bench timer does it: a node charges at 1 V/us
-  from clk's first edge, and at 55 mV a second one ramps the current that
-  pulls en down through its 200 ohm within 1 ns; ngspice stops the run 12 ns
-  after the edge (``stop when``). At tt, code 000, the run now ends at 188 ns
-  instead of 277 ns and took 166 s; slow is unchanged, since it released
-  latest. The edge falls at 56.3 to 56.6 ns after the release in every run.
+- powerup drops en 45 ns after clk's first edge instead of at a fixed time
+  set by the slowest corner, and takes a 15 ps step with trtol=200. A bench
+  timer drops en: a node charges at 1 V/us from
+  clk's first edge, and at 45 mV a second one ramps the current that pulls en
+  down through its 200 ohm within 1 ns; ngspice stops the run 12 ns after the
+  edge (``stop when``). With the edge 55 ns after the release and a 10 ps
+  step, the run at tt, code 000, ended at 188 ns instead of 277 ns and took
+  166 s; slow is unchanged, since it released latest.
 - spur at a 6 ps step. At tt it read -68.36 dBc against -67.99 at 4 ps, 0.37 dB
   apart with 18 dB to the limit, and the run took 100 s against 121 s.
-- buffer_mc at an 8 ps step over 60 ns, read from 50 ns. At 45 ns the
-  mismatch sample with the largest offset (sample 11) was not settled: its
-  duty read 48.640 % over 35 to 45 ns against 48.448 % over 80 to 90 ns, the
-  loop's overshoot still decaying. At 8 ps over 60 ns it reads 48.476 %, and
-  the run costs no more than before (36 s against 30 s for the old nominal
-  run on a quieter machine).
+- buffer_mc over 60 ns, read from 50 ns, at a 12 ps step with trtol=200. At
+  45 ns the mismatch sample with the largest offset (sample 11) was not
+  settled: its duty read 48.640 % over 35 to 45 ns against 48.448 % over 80
+  to 90 ns, the loop's overshoot still decaying. Over 50 to 60 ns it reads
+  48.462 % at 6 ps, 48.457 % at 8 ps with trtol=40 and 48.445 % at 12 ps
+  with trtol=200, which took 27 s against 41 s at 8 ps.
 - The rows that run mismatch samples come last in signoff/veltankclock.toml,
   so their short runs fill the machine behind the long ones, and make check
   runs the drawn core's sign-off, the rule check and the tests beside the
   whole circuit's sign-off instead of after it.
-- pushing gained two 20 ps runs per supply and a step run for code 111, about
-  6 % more (the pushing note above).
+- pushing gained two 20 ps runs per supply and a step run for code 111 (the
+  pushing note above), and its first run, which reads the duty loop's
+  running point, went from 80 ns at 4 ps to 56 ns at 6 ps. At fast the
+  loop's averages over 48 to 56 ns were within 1 mV of those over 72 to
+  80 ns, and the common mode within 1.6 mV.
 
-Kept as they were: band, whose 6 ps step reads the band edges about 2.5 MHz
-low already, and the solver. ngspice with the KLU solver and with the sparse
+- band at an 8 ps step. At slow it read every code 1.5 to 1.6 MHz below the
+  6 ps run of the clean-clone CI (1865.89 against 1867.45 MHz at code 000),
+  the steps within 0.07 MHz and the swing 0.5088 against 0.5096 V, and took
+  295 s against 431 s. The band top, at least 1850 MHz at slow, reads low, on
+  the safe side; the band bottom at fast reads low by the same share, about
+  4 MHz against 26 MHz of margin.
+- dutyloop stays at 6 ps: at 12 ps with trtol=200 the overshoot at tt read
+  8.40 % against 5.07 %.
+
+The solver stays too. ngspice with the KLU solver and with the sparse
 one took 143 s alike on the spur deck, and a scratch run's profile put 85 %
 of the time in loading the devices, so only fewer simulated ns help. reltol
 1e-3 saved 6 % of the iterations and failed the spur deck's operating point.

@@ -80,15 +80,16 @@ edges overshoot the rails.
 | Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 000 and after the step to code 111 | at most 100 | 56.5 | ns | slow code=0 | 44 % | extracted core | met on the schematic |
 
 Rows left open, each in signoff/pending with its reason: the model,
-controller and flow rows, which are not built yet; the runt at the disable
-edge at tt, code 000 (a 70.2 ps high pulse 0.58 ns after the edge, because
-the buffer's stop clears pass within 20 ps of inv3 rising at some phases of
-en against clk); and the start-up frequency error at slow, code 000, where
-the seeded reference run sits 2.6 mV off on one switch node, so that figure
-alone is missing (tt and fast read it). Pushing is read with clk running, and
-the buffer then adds pushing at low supply: 22.5 MHz/V at fast and 14.4 at
-tt from 1.08 to 1.14 V at code 000, against 9.75 and 8.18 MHz/V with clk
-held (doc/design_notes.rst), which meets 25 MHz/V with 10 % to spare.
+controller and flow rows, which are not built yet, and the stretch goals.
+Pushing meets the stretch goal of 10 MHz/V at tt, slow and fast, but reads
+11.45 and 10.98 MHz/V at ss and at tt with res and cap at bcs (the crossings
+in doc/design_notes.rst). The 22.5 MHz/V read at fast before came from the
+pushing deck's seed of MT's gate, which left pg about 1 mV off pbias in
+opposite directions at 1.08 and 1.14 V, not from the buffer; the deck now
+seeds pg so that it lands on pbias, and its post checks the landing in every
+window. At ff, 1.32 V, 110 C with res and cap at wcs, code 111, the startup
+deck's 410 ns run ends before the bank's switch nodes settle after the code
+step; a 490 ns run read 86.1 ns against 100.
 
 The drawn core's own configuration, signoff/veltankclock_core.toml, ended
 SIGNOFF PASS in the same run: DRC, LVS and extraction of the four drawn
