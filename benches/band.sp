@@ -3,10 +3,10 @@ veltankclock band: frequency, swing, duty and power at every code
 .include ../netlist/vtc_top.sp
 .include fixture.sp
 
-* maximum step, 8 ps in every sign-off run, which reads the frequency about
-* 0.22 % low, 1.6 MHz below a 6 ps step at 1866 MHz (doc/design_notes.rst,
-* sign-off CPU)
-.param tstep=8p
+* maximum step, 6 ps in every sign-off run, which reads the frequency about
+* 0.14 % low (doc/design_notes.rst, time step). At 8 ps the zero crossings
+* beat with the step grid and the settled check failed at tt and fast.
+.param tstep=6p
 .csparam tstep={tstep}
 
 * differential seed of 10 mV about the tank's common mode, and a charge

@@ -1034,12 +1034,13 @@ and running alone at the end. Changes since:
   loop's averages over 48 to 56 ns were within 1 mV of those over 72 to
   80 ns, and the common mode within 1.6 mV.
 
-- band at an 8 ps step. At slow it read every code 1.5 to 1.6 MHz below the
-  6 ps run of the clean-clone CI (1865.89 against 1867.45 MHz at code 000),
-  the steps within 0.07 MHz and the swing 0.5088 against 0.5096 V, and took
-  295 s against 431 s. The band top, at least 1850 MHz at slow, reads low, on
-  the safe side; the band bottom at fast reads low by the same share, about
-  4 MHz against 26 MHz of margin.
+- band stays at 6 ps. At 8 ps it read every code at slow 1.5 to 1.6 MHz
+  below the 6 ps run (1865.89 against 1867.45 MHz at code 000) and took 295
+  s against 431 s, but in the clean-clone run of 85c98b2 its settled check
+  failed at tt and fast: the period over the first and last five cycles of a
+  window read 42.2 ppm apart at tt and 23.0 ppm at fast against 20, the
+  zero crossings beating with the 8 ps grid as the startup deck's did at
+  15 ps.
 - dutyloop stays at 6 ps: at 12 ps with trtol=200 the overshoot at tt read
   8.40 % against 5.07 %.
 
