@@ -1051,3 +1051,12 @@ of the time in loading the devices, so only fewer simulated ns help. reltol
 The band runs at slow and at slow and -20 C are the same run, twice, because
 the swing row asks for both ends of the temperature range at the slow corner,
 whose temperature is -20 C already.
+
+Clean-clone runs of this cut: 5ec4b70 took 30 min and ended SIGNOFF FAIL on
+startup at tt, code 000, at 15 ps (above); 85c98b2 took 24 min and ended
+SIGNOFF FAIL on band at 8 ps; f241c10 (2026-12-26, 00:13) took 27 min and
+ended SIGNOFF OPEN for the whole circuit and SIGNOFF PASS for the drawn core,
+with about 198 CPU minutes of benches in 1540 s and 153 tests passed.
+Pushing in that run read at most 9.50 MHz/V at fast, and the start-up
+frequency error at most 39.6 ppm at code 111 and 94.5 ppm at code 000, both
+at fast.

@@ -21,8 +21,8 @@ CML-to-CMOS buffer drives the clock.
 ## Results
 
 Figures from build/signoff/veltankclock/spec/table.md of the clean-clone CI
-run of commit 2277781 on 2026-12-25 (`.ci/run` with an empty HOME, started
-18:08), which ended SIGNOFF OPEN for the whole circuit. Every row runs at tt
+run of commit f241c10 on 2026-12-26 (`.ci/run` with an empty HOME, started
+00:13), which ended SIGNOFF OPEN for the whole circuit. Every row runs at tt
 (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap at wcs, the swing row
 also at 110 C) and fast (ff, 1.32 V, 110 C, at bcs), except the nominal
 frequency and the power, which the specification sets at tt, and the mismatch
@@ -37,22 +37,22 @@ edges overshoot the rails.
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency step between adjacent codes, falling as the code rises | at least 0, at most 60 | 48.279 | MHz | slow | 20 % | extracted core | met on the schematic |
-| Highest frequency of the eight codes | at least 1850 | 1867.5 | MHz | slow | 1 % | extracted core | met on the schematic |
+| Frequency step between adjacent codes, falling as the code rises | at least 0, at most 60 | 48.261 | MHz | slow | 20 % | extracted core | met on the schematic |
+| Highest frequency of the eight codes | at least 1850 | 1867.4 | MHz | slow | 1 % | extracted core | met on the schematic |
 | Lowest frequency of the eight codes | at most 1750 | 1723.8 | MHz | fast | 1 % | extracted core | met on the schematic |
-| Largest supply pushing between neighbouring supply points from 1.08 to 1.32 V | at most 25 | 22.476 | MHz/V | fast | 10 % | extracted core | met on the schematic |
-| Supply pushing, stretch goal | at most 10 | 22.476 | MHz/V | fast | -125 % | extracted core | missed on the schematic (stretch) |
-| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, from the tank's differential zero crossings | at most -50 | -65.34 | dBc | fast | 31 % | extracted core | met on the schematic |
-| Tank swing, differential peak, slow process at 1.08 V | at least 0.35 | 0.505 | V | slow temp=110 | 44 % | extracted core | met on the schematic |
-| Time from a 1 ns enable edge to 90% of the final amplitude | at most 300 | 47.02 | ns | slow | 84 % | extracted core | met on the schematic |
-| Clock duty cycle at every code | at least 45, at most 55 | 47.394 | % | tt | 5 % | extracted core | met on the schematic |
-| Clock duty cycle of the buffer driven by tank-like swing, 20 mismatch seeds | at least 45, at most 55 | 48.64 | % | tt sample 11 | 8 % | buffer schematic | met on the schematic |
-| Supply power at every code | at most 7.2 | 4.215 | mW | tt | 41 % | extracted core | met on the schematic |
+| Largest supply pushing between neighbouring supply points from 1.08 to 1.32 V | at most 25 | 9.496 | MHz/V | fast | 62 % | extracted core | met on the schematic |
+| Supply pushing, stretch goal | at most 10 | 9.496 | MHz/V | fast | 5 % | extracted core | met on the schematic (stretch) |
+| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, from the tank's differential zero crossings | at most -50 | -64.07 | dBc | fast | 28 % | extracted core | met on the schematic |
+| Tank swing, differential peak, slow process at 1.08 V | at least 0.35 | 0.5049 | V | slow temp=110 | 44 % | extracted core | met on the schematic |
+| Time from a 1 ns enable edge to 90% of the final amplitude | at most 300 | 47.32 | ns | slow | 84 % | extracted core | met on the schematic |
+| Clock duty cycle at every code | at least 45, at most 55 | 47.41 | % | tt | 5 % | extracted core | met on the schematic |
+| Clock duty cycle of the buffer driven by tank-like swing, 20 mismatch seeds | at least 45, at most 55 | 48.445 | % | tt sample 11 | 8 % | buffer schematic | met on the schematic |
+| Supply power at every code | at most 7.2 | 4.284 | mW | tt | 40 % | extracted core | met on the schematic |
 | Phase noise at 1 MHz offset, an estimate from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
 | Clock frequency at the nominal code 011, typical corner | at least 1750, at most 1850 | 1797.2 | MHz | tt | 3 % | extracted core | met on the schematic |
-| Smallest clock swing over all cycles as a share of the supply, at every code | at least 90 | 106.41 | % | fast | 18 % | extracted core | met on the schematic |
-| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run | at most 2 | 0.149 | % | slow | 93 % | extracted core | met on the schematic |
-| Overshoot of the buffer's duty-cycle loop after a step disturbance, as a share of the step | at most 20 | 6.97 | % | fast | 65 % | buffer schematic | met on the schematic |
+| Smallest clock swing over all cycles as a share of the supply, at every code | at least 90 | 106.15 | % | fast | 18 % | extracted core | met on the schematic |
+| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run | at most 2 | 0.185 | % | slow | 91 % | extracted core | met on the schematic |
+| Overshoot of the buffer's duty-cycle loop after a step disturbance, as a share of the step | at most 20 | 6.64 | % | slow | 67 % | buffer schematic | met on the schematic |
 | Model frequency against the transistors at every code | at most 1 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Controller outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
@@ -60,12 +60,8 @@ edges overshoot the rails.
 | Worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
 | Mean source-drain voltage of the tail transistor while oscillating, slow corner | at least 150 | 186.3 | mV | slow | 24 % | extracted core | met on the schematic |
-| Frequency 300 ns after a 1 ns enable edge against its settled value, code 111 | at most 200 | 14 | ppm | tt | 93 % | extracted core | met on the schematic |
-| Frequency 300 ns after a 1 ns enable edge against its settled value, code 000 | at most 200 |  | ppm |  |  | extracted core | not measured |
-| Time from a 1 ns enable edge to 90% of the final amplitude at code 000, 5 mismatch seeds | at most 300 | 4.26 | ns | tt sample 1 | 99 % | extracted core | met on the schematic |
-| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run at code 000, 5 mismatch seeds | at most 2 | 0.87 | % | tt sample 2 | 56 % | extracted core | met on the schematic |
-| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, 5 mismatch seeds | at most -50 | -67.54 | dBc | tt sample 3 | 35 % | extracted core | met on the schematic |
-| Ripple amplitude at the supply pin while running, recorded at every corner | no limit | 1.145 | mV | tt |  | extracted core | measured on the schematic (stretch) |
+| Frequency 300 ns after a 1 ns enable edge against its settled value, code 111 | at most 200 | 39.6 | ppm | fast | 80 % | extracted core | met on the schematic |
+| Frequency 300 ns after a 1 ns enable edge against its settled value, code 000 | at most 200 | 94.5 | ppm | fast code=0 | 53 % | extracted core | met on the schematic |
 | clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
 | clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
 | clk pulses shorter than 40% of the settled period after a 1 ns enable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
@@ -73,11 +69,15 @@ edges overshoot the rails.
 | clk edges while the tank is below half its settled amplitude, with en high and ibias stepped from 0 to 50 uA, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
 | clk edges while the tank is below half its settled amplitude, with en high and ibias stepped from 0 to 50 uA, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
 | clk pulses shorter than 40% of the settled period, with en high and ibias stepped from 0 to 50 uA and then a disable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
-| clk pulses shorter than 40% of the settled period, with en high and ibias stepped from 0 to 50 uA and then a disable edge, code 000 | at most 0 | 1 |  | tt code=0 | -1 | extracted core | missed on the schematic |
-| Lowest switch-node voltage of the bank after an enable edge at code 111 and after the step to code 000 | at least 0 | 0.0398 | V | slow | 0.0398 V | extracted core | met on the schematic |
-| Lowest switch-node voltage of the bank after an enable edge at code 000 and after the step to code 111 | at least 0 | 0.0419 | V | slow code=0 | 0.0419 V | extracted core | met on the schematic |
-| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 111 and after the step to code 000 | at most 100 | 63.8 | ns | fast | 36 % | extracted core | met on the schematic |
-| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 000 and after the step to code 111 | at most 100 | 56.5 | ns | slow code=0 | 44 % | extracted core | met on the schematic |
+| clk pulses shorter than 40% of the settled period, with en high and ibias stepped from 0 to 50 uA and then a disable edge, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
+| Lowest switch-node voltage of the bank after an enable edge at code 111 and after the step to code 000 | at least 0 | 0.0399 | V | slow | 0.0399 V | extracted core | met on the schematic |
+| Lowest switch-node voltage of the bank after an enable edge at code 000 and after the step to code 111 | at least 0 | 0.0451 | V | slow code=0 | 0.0451 V | extracted core | met on the schematic |
+| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 111 and after the step to code 000 | at most 100 | 56.9 | ns | fast | 43 % | extracted core | met on the schematic |
+| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 000 and after the step to code 111 | at most 100 | 55.4 | ns | slow code=0 | 45 % | extracted core | met on the schematic |
+| Time from a 1 ns enable edge to 90% of the final amplitude at code 000, 5 mismatch seeds | at most 300 | 4.39 | ns | tt sample 1 | 99 % | extracted core | met on the schematic |
+| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run at code 000, 5 mismatch seeds | at most 2 | 0.966 | % | tt sample 2 | 52 % | extracted core | met on the schematic |
+| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, 5 mismatch seeds | at most -50 | -67.65 | dBc | tt sample 3 | 35 % | extracted core | met on the schematic |
+| Ripple amplitude at the supply pin while running, recorded at every corner | no limit | 1.172 | mV | tt |  | extracted core | measured on the schematic (stretch) |
 
 Rows left open, each in signoff/pending with its reason: the model,
 controller and flow rows, which are not built yet, and the stretch goals.
@@ -160,22 +160,23 @@ holds the rows not yet met with their figures and the parts not yet built.
 Wall time of each run folder in that CI run, where the sign-off runs eight at
 a time on the 8-core machine, one ngspice thread each.
 
-| Bench | One run | Runs | Time per run |
-|---|---|---|---|
-| band | eight codes of 20 ns after two 8 ns seed runs, 6 ps step | 5 | 5.0 to 7.4 min |
-| pushing | an 80 ns seed run, then codes 000 and 111 of 20 ns at five supplies, 4 ps step | 3 | 13.0 to 14.3 min |
-| spur | code 000, 50 ns after two 8 ns seed runs, 4 ps step | 8 | 2.4 to 3.3 min |
-| startup | one code: enable edge, code step at 310 ns, 430 ns, and a seeded 24 ns run, 10 ps step | 6 | 7.3 to 10.8 min |
-| startup_mc | code 000, 190 ns, 10 ps step | 5 | 3.3 to 3.8 min |
-| powerup | one code, ibias step, disable edge at 265 or 331 ns, 10 ps step | 6 | 4.0 to 6.2 min |
-| dutyloop | the buffer alone, 160 ns, 6 ps step | 3 | 1.7 to 1.9 min |
-| buffer_mc | the buffer alone, one mismatch seed, 45 ns, 6 ps step | 20 | 0.5 to 0.8 min |
+| Bench | One run | Runs | Time per run | CPU in all |
+|---|---|---|---|---|
+| band | eight codes of 20 ns after two 8 ns seed runs, 6 ps step | 5 | 6.7 to 8.7 min | 37.8 min |
+| pushing | a 56 ns seed run at 6 ps, then at five supplies a step run and a 20 ns run for each of codes 000 and 111, 4 ps step | 3 | 17.1 to 18.5 min | 53.4 min |
+| spur | code 000, 50 ns after two 8 ns seed runs, 6 ps step | 8 | 1.9 to 3.1 min | 19.1 min |
+| startup | one code: enable edge, code step at 310 ns, 410 ns, and a seeded 48 ns run, 12 ps step | 6 | 6.7 to 7.8 min | 43.1 min |
+| startup_mc | code 000, 190 ns, 15 ps step | 5 | 2.4 to 3.0 min | 12.9 min |
+| powerup | one code, ibias step, en dropped 45 ns after clk's first edge, 15 ps step | 6 | 2.1 to 3.4 min | 14.9 min |
+| dutyloop | the buffer alone, 160 ns, 6 ps step | 3 | 1.9 to 2.2 min | 6.2 min |
+| buffer_mc | the buffer alone, one mismatch seed, 60 ns, 12 ps step | 20 | 0.4 to 0.7 min | 10.6 min |
 
 ## CI time
 
-That CI run took 32 min from a clean clone, 28 min of it in the whole
-circuit's sign-off, against the 30 min the project allows, so CI is still
-about 2 min over. The first run on the drawn core, before the benches were
-cut down, took about two hours (doc/design_notes.rst). Pushing, at about
-14 min a corner, is the longest single run, and startup the largest share of
-the CPU.
+That CI run took 27 min from a clean clone, within the 30 min the project
+allows: the whole circuit's sign-off ran its benches in 1540 s (about 198
+CPU minutes) and its planted fault in 84 s, and the drawn core's sign-off,
+the rule check and the tests ran beside it. The run before it, of 85c98b2,
+took 24 min with band at an 8 ps step, which failed its settled check at tt
+and fast (doc/design_notes.rst, sign-off CPU). Pushing, at 17 to 18.5 min a
+corner, is the longest single run and starts first.
