@@ -972,7 +972,8 @@ plain operating point failed at code 111, and at code 000 the seeded run sat
 2.1 mV from the enable run on switch node a1 against the post's 2 mV), and
 one runt at the disable edge in powerup at tt, code 000 (a 70.2 ps high
 pulse 0.58 ns after the edge, with the stop latch of "Runt at the disable
-edge"; signoff/pending lists it). The startup deck's seeded run now starts
+edge"; signoff/pending listed it until the stop was retimed). The startup
+deck's seeded run then started
 pg at the enable run's running value instead of solving a plain operating
 point, and a seeded run that gives no reference leaves out
 frequency_error_ppm alone, so the other start-up rows keep their figures.
@@ -993,8 +994,8 @@ ran without a failed operating point at every corner and read at most
 at code 000, with clk running). Start-up at slow read t90 47.02 and 17.79 ns
 (codes 111 and 000) and a frequency error of 4.1 ppm at code 111; at code
 000 the seeded run again sat off on switch node a1, so that figure alone is
-missing and listed in signoff/pending, with the runt at the disable edge at
-tt, code 000. Pushing, at 13.0 to 14.3 min a corner, was the longest run.
+missing and was listed in signoff/pending, with the runt at the disable
+edge at tt, code 000, until the fixes of the notes above. Pushing, at 13.0 to 14.3 min a corner, was the longest run.
 
 Sign-off CPU, second cut
 ------------------------
