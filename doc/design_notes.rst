@@ -973,9 +973,8 @@ plain operating point failed at code 111, and at code 000 the seeded run sat
 one runt at the disable edge in powerup at tt, code 000 (a 70.2 ps high
 pulse 0.58 ns after the edge, with the stop latch of "Runt at the disable
 edge"; signoff/pending listed it until the stop was retimed). The startup
-deck's seeded run then started
-pg at the enable run's running value instead of solving a plain operating
-point, and a seeded run that gives no reference leaves out
+deck's seeded run then started pg at the enable run's running value instead
+of solving a plain operating point, and a seeded run that gives no reference leaves out
 frequency_error_ppm alone, so the other start-up rows keep their figures.
 Per run folder the benches took band 5.6 to 7.6 min, pushing 10.6 to
 12.7 min, spur 2.5 to 3.9 min, startup 9.8 to 14.3 min, startup_mc 4.6 to
