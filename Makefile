@@ -3,13 +3,13 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
-CELLS := vtc_core vtc_tail vtc_bias vtc_bank vtc_buf vtc_decap vtc_coil
+CELLS := vtc_core vtc_tail vtc_bias vtc_enable vtc_bank vtc_buf vtc_decap vtc_coil
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 DRAWN := $(patsubst build/layout/%.gds,%,$(LAYOUTS))
 
-.PHONY: all netlists layout rules merged band test signoff check tailnoise-sweep pushing-step clean
+.PHONY: all netlists layout rules merged band test signoff check crossings stops tailnoise-sweep pushing-step clean
 
 all: netlists
 
@@ -81,6 +81,12 @@ CROSSING_BENCHES := pushing startup dutyloop decap_z
 crossings: netlists
 	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# A disable edge at eight phases of the clock, both ends of the band, at the
+# three sign-off corners, outside CI
+stops: netlists merged
+	signoff sim signoff/stops.toml stop --corner tt,slow,fast --out build/stops
+	@cat build/stops/spec/table.md
 
 tailnoise-sweep: netlists
 	signoff sim signoff/veltankclock.toml tailnoise_sweep --corner tt

@@ -30,9 +30,9 @@ xcoil outp outn vtc_coil_model
 * vb branch with its en return
 isink pbias 0 dc 50u
 xmd pbias pbias vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
-xmpv vb pbias vdd vdd sg13_lv_pmos w=15u l=0.5u ng=3
-xmnv vb vb vb_return 0 sg13_lv_nmos w=5u l=2u ng=1
-xmnvs vb_return en 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xmpv vb pbias vdd vdd sg13_lv_pmos w=45u l=0.5u ng=9
+xmnv vb vb vb_return 0 sg13_lv_nmos w=12u l=2u ng=1
+xmnvs vb_return en 0 0 sg13_lv_nmos w=12u l=0.13u ng=1
 xcvb vb 0 cap_cmim w=26e-6 l=26e-6
 
 * vtc_bias's settling pulse rises with en and lasts 190 to 200 ns at the

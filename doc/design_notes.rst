@@ -513,42 +513,33 @@ Crossings
 ``make crossings`` runs pushing, startup, dutyloop and decap_z at the
 crossings of the specification's ranges, on the extracted core, outside CI:
 ff_low (ff, 1.08 V, 110 C), ss_pbcs (ss, 1.08 V, -20 C, res, cap and hbt at
-bcs), ff_pwcs (ff, 1.32 V, 110 C, at wcs), tt_pbcs and tt_pwcs. The runs
-below are of 2026-12-25 on the circuit as committed with this table, each
-crossing in a folder of its own (``signoff sim signoff/crossings.toml BENCH
---corner C``): pushing in build/lead/xpush4_ss_pbcs, xpush2_ff_pwcs and
-xpush3_tt_*, startup and dutyloop in build/start/crossings_* and
-dutyloop_*. Pushing is the worst interval, always code 000 from 1.08 to
-1.14 V; the pushing deck sets the supply itself, so ff_low is the fast
-corner's run. The runs at ff_pwcs and tt_* had code 111's step run at 8 ns,
-which leaves code 000 as it is, and the startup runs took the deck's earlier
-15 ps step. Start-up figures are code
-111 / code 000.
+bcs), ff_pwcs (ff, 1.32 V, 110 C, at wcs), tt_pbcs and tt_pwcs. The table is
+from ``make crossings`` of 2026-12-26 (build/crossings, finished 03:10), on
+the circuit with vtc_enable and the 150 uA vb, at the benches' sign-off
+steps (startup at 12 ps). Pushing is the worst interval, always code 000
+from 1.08 to 1.14 V; the pushing deck sets the supply itself, so ff_low is
+the fast corner's process and temperature with bcs passives. Start-up
+figures are code 111 / code 000.
 
 ========== ========== ============= ============= ============= ============= ======== =========
 crossing   pushing    t90 (ns)      error (ppm)   switch_min    settle (ns)   dutyloop z_max
            (MHz/V)                                (V)                         (%)      (ohm)
 ========== ========== ============= ============= ============= ============= ======== =========
-ff_low     fast run   9.80 / 5.93   25.5 / 62.0   .0581 / .0626 52.5 / 51.6   4.45     0.837
-ss_pbcs    11.45      28.59 / 14.01 1.3 / 34.7    .0386 / .0402 46.3 / 45.5   9.68     0.864
-ff_pwcs    5.57       see below     none / 63.4   .0758 / .0870 86.1 / 58.1   4.23     0.817
-tt_pbcs    10.98      11.34 / 5.23  18.2 / 71.7   .0552 / .0573 47.1 / 46.1   6.39     0.845
-tt_pwcs    5.53       15.35 / 6.48  5.3 / 41.0    .0553 / .0636 61.1 / 56.6   4.11     0.832
+ff_low     9.47       9.60 / 6.29   27.3 / 66.0   .0583 / .0627 52.9 / 52.5   4.43     0.837
+ss_pbcs    11.40      30.95 / 15.65 1.6 / 38.2    .0384 / .0400 49.2 / 45.5   9.62     0.864
+ff_pwcs    5.47       6.56 / 7.12   19.3 / 69.8   .0758 / .0876 63.7 / 59.2   4.90     0.817
+tt_pbcs    11.00      12.20 / 5.72  18.6 / 72.2   .0549 / .0572 48.0 / 46.3   6.36     0.845
+tt_pwcs    5.48       16.32 / 6.97  1.2 / 45.5    .0552 / .0638 62.1 / 57.1   4.13     0.832
 ========== ========== ============= ============= ============= ============= ======== =========
 
 Every start-up run read no early edge and no runt, and the envelope varied by
-at most 0.41 %. At ff_pwcs, code 111, the startup deck's 410 ns run ends
-before the switch nodes settle after the step to code 000 (a1 at 0.626 and
-0.615 V over its last 20 ns), so its post fails; a 490 ns run of the same
-deck read t90 5.92 ns, the settling 86.1 ns against 100 and no frequency
-error, because its seeded run's period halves were 39.8 ppm apart against
-20. The switch nodes return there with a time constant near 50 ns, through
-the bank's feed resistors at wcs and the follower's lift at 1.32 V.
-signoff/pending lists that crossing. The pushing runs all passed the deck's
-settled check and the landing of pg within 0.25 mV; the 11.45 and 10.98 MHz/V
-at the pbcs crossings miss the stretch goal of 10 MHz/V, which signoff/pending
-keeps. decap_z is from the earlier run (build/crossings_bank), the decoupling
-being unchanged since.
+at most 0.31 %. Every row holds at every crossing; the settling of the switch
+nodes, at most 63.7 ns at ff_pwcs against 100 ns, is the closest. Before vb
+carried 150 uA, the startup deck at ff_pwcs, code 111, ended before the
+switch nodes had settled (the note on switch nodes after a code step below).
+The pushing runs all passed the deck's settled check and the landing of pg
+within 0.25 mV; the 11.40 and 11.00 MHz/V at the pbcs crossings miss the
+stretch goal of 10 MHz/V, which signoff/pending keeps.
 
 Clock release and the duty loop
 -------------------------------
@@ -1060,3 +1051,67 @@ with about 198 CPU minutes of benches in 1540 s and 153 tests passed.
 Pushing in that run read at most 9.50 MHz/V at fast, and the start-up
 frequency error at most 39.6 ppm at code 111 and 94.5 ppm at code 000, both
 at fast.
+
+Switch nodes after a code step at ff and 1.32 V
+-----------------------------------------------
+
+At the ff_pwcs crossing (ff, 1.32 V, 110 C, res, cap and hbt at wcs), code
+111, the startup deck's 410 ns run ended before the bank's switch nodes had
+settled after the step to code 000, and a 490 ns run read 86.1 ns against the
+100 ns of bank_switch_settle. A scratch copy of that run that also saved vb
+and the feed nodes showed the cause. The followers lift the seven turning-off
+units' nodes to about 0.85 V, well above vb at that corner (0.565 V), and the
+lifted charge returns through the feed resistors and MP3 into vb, which rose
+to 0.735 V. vb then came down on MNV's 50 uA with a time constant near 52 ns,
+and the switch nodes followed it.
+
+vb now carries 150 uA: MPV is three times MD, MNV 12 um at 2 um and MNVS
+12 um. MNV's width keeps vb at 0.59 to 0.60 V over the corners (0.56 to
+0.59 V before; an operating point of vtc_bias alone); at 15 um it sat 30 mV
+lower, which the lowest switch node can't spare at slow. In scratch copies of the ff_pwcs run,
+vb rose to 0.652 V at three times the current and settled with a time
+constant near 29 ns, and four times gained nothing more. The startup bench
+at ff_pwcs (``signoff sim signoff/crossings.toml startup --corner
+ff_pwcs``, build/start/x2_ff_pwcs) then read a settling time of 63.7 ns at
+code 111 and 59.2 ns at code 000, and frequency errors of 18.9 and 69 ppm.
+The supply current grew by 100 uA.
+
+Disable edge against the tank's decay
+-------------------------------------
+
+The buffer stops clk inside a whole clock-low of inv3, which at slow can take
+until about 1.3 ns after en falls. The tank and the bias took en directly,
+so the foot switch opened and nbias fell at the same edge, and the last
+pulses came from a decaying tank. The buffer needed a ratioed en sense that
+tripped near 0.74 V to stay ahead of them, and that stage drew 14 to 24 uA
+while en was high.
+
+vtc_enable now gives the tank and the bias en_core, which rises with en and
+falls 4.5 to 5.1 ns after it (fast to slow, a bench of vtc_enable alone with
+300 fF on en_core and a 1 ns edge on en), through an rppd and MIM delay and a
+NOR of en and its delayed copy. The buffer alone sees en as it falls, so
+clk has stopped before the tank does, and its en sense is a plain inverter.
+The powerup bench at slow (build/stop/pu10_slow) read no runt at codes 000
+and 111, with the last edge 1.37 and 1.44 ns after en.
+
+The first sweep of the stop deck (``make stops``) lost all eight phases at
+tt, code 111, to a failed operating point, and an operating-point scratch
+sweep of the stop deck's formulation (eight codes at tt, slow, fast and the
+five crossings) failed at 10 of 64 points with the new bias, and at 13 to 14
+of 64 with the earlier bias, with or without vtc_enable. The node voltages
+went to NaN during gmin and source stepping, the duty loop's unstable
+equilibrium of the pushing note above. A shunt of 1 Gohm from every node
+(option rshunt, 1 nA at 1 V) converged at all 64 points and moved the
+static common mode by 56 uV at tt, so the configuration now uses it instead
+of 1 Tohm. The same deck read a runt at fast at every phase and code, the
+first high pulse after a release seeded as already done (181.8 ps of a
+502.6 ps period); the deck now starts the release latches cleared, so the
+release is retimed as in a real start (236.3 ps of 502.6 ps at fast,
+build/stop/s2f).
+
+``make stops`` (2026-12-26, finished 03:03, build/stops) then dropped en at
+eight phases 80 ps apart at codes 000 and 111 at tt, slow and fast, 48 runs:
+no runt, the last clk edge 0.52 to 1.58 ns after en (the latest at slow,
+code 111), against 4.5 ns or more before en_core falls, and no pulse under
+46 % of the period, the shortest being a release's first high pulse at
+slow, code 000 (247.9 ps of 536.6 ps).

@@ -264,3 +264,22 @@ faults that the benches hid.
        step run, and the post checks pg against pbias in every window.
      - pushing at every corner (its post fails a window with pg more than
        0.25 mV from pbias); the crossings table
+   * - 23
+     - At ff, 1.32 V, 110 C with res and cap at wcs, code 111, the bank's
+       switch nodes took 86.1 ns to come back within 50 mV after the step to
+       code 000, and the startup deck's run ended before they settled: the
+       lifted nodes' charge returned into vb, which a 50 uA diode held.
+     - moderate
+     - vb carries 150 uA, with MNV widened so that its level stays.
+     - bank_switch_settle at codes 000 and 111 at every corner and at the
+       crossings (doc/design_notes.rst, switch nodes after a code step)
+   * - 24
+     - The disable edge reached the foot switch and the bias at the same
+       time as the buffer, whose stop can take 1.3 ns at slow, so the last
+       clk pulses came from a decaying tank, and the buffer's early en sense
+       drew up to 24 uA.
+     - moderate
+     - vtc_enable holds the tank and the bias on for about 5 ns after en
+       falls; the buffer's en sense is a plain inverter.
+     - powerup_runt_pulses at every corner; make stops, a disable edge at
+       eight phases at both ends of the band at tt, slow and fast

@@ -44,26 +44,27 @@ C {lab_pin.sym} 120 -10 0 1 {name=l17 lab=vss}
 C {lab_pin.sym} 120 -40 0 1 {name=l18 lab=vss}
 T {MNPD: pulls nbias to vss while en is low,
 so the buffer draws nothing. pbias stays up.} 150 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -40 0 0 {name=MPV l=0.5u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -40 0 0 {name=MPV l=0.5u w=45u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -70 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 500 -40 0 0 {name=l20 lab=pbias}
 C {lab_pin.sym} 540 -10 0 1 {name=l21 lab=vb}
 C {lab_pin.sym} 540 -40 0 1 {name=l22 lab=vdd}
-T {MPV: the same as MD, 50 uA into vb, which is what recharges
-the bank's switch nodes after an enable or a code change.} 570 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -40 0 0 {name=MNV l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MPV: three times MD, 150 uA into vb. After an enable or a code change
+the bank's off units return their lifted switch nodes' charge into vb, and
+vb's impedance sets how fast they come back (50 ns at 50 uA, ff and 1.32 V).} 570 5 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 -40 0 0 {name=MNV l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 -70 0 1 {name=l23 lab=vb}
 C {lab_pin.sym} 920 -40 0 0 {name=l24 lab=vb}
 C {lab_pin.sym} 960 -10 0 1 {name=l25 lab=vb_return}
 C {lab_pin.sym} 960 -40 0 1 {name=l26 lab=vss}
-T {MNV: long diode, vb about 0.65 V at 50 uA. Its source returns through MNVS, so vb rises to vdd while disabled
+T {MNV: long diode, vb 0.59 to 0.60 V at 150 uA over the corners. Its source returns through MNVS, so vb rises to vdd while disabled
 and the off units' nodes wait there.} 990 5 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 160 0 0 {name=MNVS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 160 0 0 {name=MNVS l=0.13u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 130 0 1 {name=l89 lab=vb_return}
 C {lab_pin.sym} 920 160 0 0 {name=l90 lab=en}
 C {lab_pin.sym} 960 190 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 960 160 0 1 {name=l92 lab=vss}
-T {MNVS: vb's own return, about 20 mV at 50 uA, so vb's current stays off en_b.} 990 205 0 0 0.2 0.2 {}
+T {MNVS: vb's own return, about 20 mV at 150 uA, so vb's current stays off en_b.} 990 205 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 -40 0 0 {name=CVB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -70 0 1 {name=l27 lab=vb}
 C {lab_pin.sym} 1360 -10 0 1 {name=l28 lab=vss}

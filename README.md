@@ -13,10 +13,15 @@ CML-to-CMOS buffer drives the clock.
 ```
  ibias ──► vtc_bias ──pbias──► vtc_tail ──tail──► vtc_core quad ◄══ outp, outn ══► vtc_coil (2 nH, Q 10)
  (50 uA sink)  │ │ │         MT, R_F, C_F to vdd     │ foot switch    ║         vtc_bank (d2 d1 d0, vb)
- en ───────────┴─┼─┼───────► C_T to vss             │ on en           ║
+ en_core ──────┴─┼─┼───────► C_T to vss             │ on en_core      ║
                  │ └──vb (bank off-state bias)                         ║         vtc_decap on vdd
                  └──nbias────────────────────────────────────────► vtc_buf ──► clk (50 fF)
+ en ──► vtc_enable ──► en_core, falls about 5 ns after en      en ───────┘
 ```
+
+The buffer sees en as it falls and holds clk low within a whole clock-low;
+vtc_enable keeps the tank and the bias running for about 5 ns more, so the
+last pulses come from a tank at full swing.
 
 ## Results
 
@@ -30,7 +35,7 @@ rows, which run fixed seeds at tt. "extracted core" means the bench simulated
 vtc_tank from its drawn, extracted and finger-merged netlist with the buffer,
 bias, decoupling and coil from their schematics; "buffer schematic" benches
 drive the buffer alone. The sign-off prints "met on the schematic" for every
-row, because vtc_buf, vtc_bias, vtc_decap and vtc_coil have no layout. Margin
+row, because vtc_buf, vtc_bias, vtc_enable, vtc_decap and vtc_coil have no layout. Margin
 is the distance to the limit as a share of it (for a limit of 0, in the
 row's unit). The clock swing reads above 100 % because the last inverter's
 edges overshoot the rails.
@@ -82,14 +87,12 @@ edges overshoot the rails.
 Rows left open, each in signoff/pending with its reason: the model,
 controller and flow rows, which are not built yet, and the stretch goals.
 Pushing meets the stretch goal of 10 MHz/V at tt, slow and fast, but reads
-11.45 and 10.98 MHz/V at ss and at tt with res and cap at bcs (the crossings
+11.40 and 11.00 MHz/V at ss and at tt with res and cap at bcs (the crossings
 in doc/design_notes.rst). The 22.5 MHz/V read at fast before came from the
 pushing deck's seed of MT's gate, which left pg about 1 mV off pbias in
 opposite directions at 1.08 and 1.14 V, not from the buffer; the deck now
 seeds pg so that it lands on pbias, and its post checks the landing in every
-window. At ff, 1.32 V, 110 C with res and cap at wcs, code 111, the startup
-deck's 410 ns run ends before the bank's switch nodes settle after the code
-step; a 490 ns run read 86.1 ns against 100.
+window.
 
 The drawn core's own configuration, signoff/veltankclock_core.toml, ended
 SIGNOFF PASS in the same run: DRC, LVS and extraction of the four drawn
@@ -120,6 +123,9 @@ then run our own rule check on the drawn GDS:
 the specification's ranges (ff at 1.08 V and 110 C, ss with res and cap at
 bcs, ff with them at wcs, tt with each), outside CI.
 
+`make stops` drops en at eight phases of the running clock, at codes 000
+and 111, at tt, slow and fast, outside CI (signoff/stops.toml).
+
 `make test` runs the tests alone. `.ci/run` is what CI runs: it builds
 everything from source, prints signoff/pending and runs `make check`.
 
@@ -146,7 +152,7 @@ holds the rows not yet met with their figures and the parts not yet built.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics, vtc_bank_gen.tcl types out vtc_bank.sch |
+| xschem/ | leaf cells as xschem schematics; vtc_bank_gen.tcl types out vtc_bank.sch and vtc_enable_gen.tcl vtc_enable.sch |
 | netlist/ | vtc_top.sp and vtc_tank.sp, hand-written, vtc_top.sp with the estimated wire loads outside the drawn core; vtc_coil_model.sp, the coil as a model for the drawn core's own configuration |
 | layout/ | one Magic Tcl script for each drawn cell (vtc_core, vtc_tail, vtc_bank, and vtc_tank, which joins them), and a KLayout script that marks the rppd bodies |
 | benches/ | ngspice decks, the shared fixture and the Tcl post scripts |
