@@ -13,7 +13,7 @@ ven en 0 dc {vdd}
 xbias vdd 0 ibias en pbias nbias vb settle vtc_bias
 xrf pbias pg 0 rppd w=0.5u l={rf_length} b=0
 xcf pg vdd cap_cmim w={cf_side} l={cf_side}
-xmt tail_source pg vdd vdd sg13_lv_pmos w=600u l=0.5u ng=120
+xmt tail_source pg vdd vdd sg13_lv_pmos w=540u l=0.5u ng=108
 xct tail_source 0 cap_cmim w={ct_side} l={ct_side}
 vsense tail_source tail dc 0
 xcore tank tank tail en 0 vtc_core

@@ -323,6 +323,38 @@ capacitance and so twice the start-up step on pg, and it was not taken. Tail cur
 typical is unchanged (572, 156 and 15.0 pA/rtHz at 100 kHz, 1 MHz and
 3.6 GHz from the tailnoise bench, against 626, 152 and 16.0 before).
 
+Stretch goal of 10 MHz/V: tail current lowered to 1.8 mA
+-------------------------------------------------------
+
+With the 150 uA vb, ``make crossings`` (2026-12-26, finished 03:10) still read
+11.40 MHz/V at ss_pbcs and 11.00 MHz/V at tt_pbcs, at code 000 from 1.08 to
+1.14 V, against the stretch goal of 10 MHz/V. The three recorded attempts at
+the stretch goal, each read by the pushing bench at code 000 from 1.08 to
+1.14 V:
+
+=== ================================================ =============== =============== =====
+no  change                                           ss_pbcs (MHz/V) tt_pbcs (MHz/V) taken
+=== ================================================ =============== =============== =====
+1   tail at 2.0 mA (MT 120 fingers, ratio 40)        16.1, later     11.00           yes
+                                                     11.40
+2   MT 1200 um at 1 um, twice the output resistance  12.9            not run         no
+3   tail at 1.8 mA (MT 108 fingers, ratio 36)        6.80            7.22            yes
+=== ================================================ =============== =============== =====
+
+Attempt 2 came from a scratch deck and doubled the step of MT's gate charge
+at start. Attempt 3 was first run on a copy of the clean-clone CI run of
+23edfc6 with MT at 108 fingers in the schematic and in the merged extracted
+netlist (``signoff sim signoff/crossings.toml pushing --corner ss_pbcs`` and
+``--corner tt_pbcs``, 2026-12-26). The lower current costs swing: the same
+copy's band bench read the swing at slow, 110 C, at 0.448 V (0.505 V at
+2.0 mA) against 0.35 V, 28 % above it, and the lowest frequency at fast at
+1725.9 MHz (1723.8 MHz) against 1750 MHz. MT is now four rows of 27 fingers
+with the same two-finger dummies; a row of odd length ends in a drain strip,
+and the layout script carries the drain strap to it. DRC and LVS of the
+redrawn tail and core passed (``signoff run signoff/veltankclock_core.toml
+--only drc,lvs,pex``), and the crossings table below is the rerun on the
+redrawn core, where pushing reads at most 7.22 MHz/V.
+
 Settling pulse on the tail filter
 ---------------------------------
 
@@ -514,32 +546,33 @@ Crossings
 crossings of the specification's ranges, on the extracted core, outside CI:
 ff_low (ff, 1.08 V, 110 C), ss_pbcs (ss, 1.08 V, -20 C, res, cap and hbt at
 bcs), ff_pwcs (ff, 1.32 V, 110 C, at wcs), tt_pbcs and tt_pwcs. The table is
-from ``make crossings`` of 2026-12-26 (build/crossings, finished 03:10), on
-the circuit with vtc_enable and the 150 uA vb, at the benches' sign-off
-steps (startup at 12 ps). Pushing is the worst interval, always code 000
-from 1.08 to 1.14 V; the pushing deck sets the supply itself, so ff_low is
-the fast corner's process and temperature with bcs passives. Start-up
-figures are code 111 / code 000.
+from ``make crossings`` of 2026-12-26 (build/crossings, started 04:30,
+finished 04:43), on the circuit with the 1.8 mA tail, at the benches'
+sign-off steps (startup at 12 ps). Pushing is the worst interval; the
+pushing deck sets the supply itself, so ff_low is the fast corner's process
+and temperature with bcs passives. Start-up figures are code 111 / code 000.
 
 ========== ========== ============= ============= ============= ============= ======== =========
 crossing   pushing    t90 (ns)      error (ppm)   switch_min    settle (ns)   dutyloop z_max
            (MHz/V)                                (V)                         (%)      (ohm)
 ========== ========== ============= ============= ============= ============= ======== =========
-ff_low     9.47       9.60 / 6.29   27.3 / 66.0   .0583 / .0627 52.9 / 52.5   4.43     0.837
-ss_pbcs    11.40      30.95 / 15.65 1.6 / 38.2    .0384 / .0400 49.2 / 45.5   9.62     0.864
-ff_pwcs    5.47       6.56 / 7.12   19.3 / 69.8   .0758 / .0876 63.7 / 59.2   4.90     0.817
-tt_pbcs    11.00      12.20 / 5.72  18.6 / 72.2   .0549 / .0572 48.0 / 46.3   6.36     0.845
-tt_pwcs    5.48       16.32 / 6.97  1.2 / 45.5    .0552 / .0638 62.1 / 57.1   4.13     0.832
+ff_low     6.96       10.44 / 6.82  19.9 / 56.5   .0585 / .0629 52.8 / 52.2   4.43     0.837
+ss_pbcs    6.81       32.46 / 16.38 1.9 / 28.4    .0396 / .0411 48.6 / 45.7   9.62     0.864
+ff_pwcs    3.79       7.17 / 7.80   11.1 / 53.5   .0759 / .0880 63.6 / 59.2   4.90     0.817
+tt_pbcs    7.22       12.84 / 6.14  9.0 / 57.1    .0560 / .0579 48.0 / 46.2   6.36     0.845
+tt_pwcs    3.35       17.28 / 7.51  2.3 / 32.4    .0562 / .0645 62.1 / 57.3   4.13     0.832
 ========== ========== ============= ============= ============= ============= ======== =========
 
 Every start-up run read no early edge and no runt, and the envelope varied by
-at most 0.31 %. Every row holds at every crossing; the settling of the switch
-nodes, at most 63.7 ns at ff_pwcs against 100 ns, is the closest. Before vb
+at most 0.32 %. Every row holds at every crossing; the settling of the switch
+nodes, at most 63.6 ns at ff_pwcs against 100 ns, is the closest. The run
+before, on the 2.0 mA tail (finished 03:10), read pushing of 9.47, 11.40,
+5.47, 11.00 and 5.48 MHz/V in the same order, the last two rows missing the
+stretch goal; the note on the stretch goal above gives the change. Before vb
 carried 150 uA, the startup deck at ff_pwcs, code 111, ended before the
 switch nodes had settled (the note on switch nodes after a code step below).
 The pushing runs all passed the deck's settled check and the landing of pg
-within 0.25 mV; the 11.40 and 11.00 MHz/V at the pbcs crossings miss the
-stretch goal of 10 MHz/V, which signoff/pending keeps.
+within 0.25 mV.
 
 Clock release and the duty loop
 -------------------------------
@@ -1114,4 +1147,10 @@ eight phases 80 ps apart at codes 000 and 111 at tt, slow and fast, 48 runs:
 no runt, the last clk edge 0.52 to 1.58 ns after en (the latest at slow,
 code 111), against 4.5 ns or more before en_core falls, and no pulse under
 46 % of the period, the shortest being a release's first high pulse at
-slow, code 000 (247.9 ps of 536.6 ps).
+slow, code 000 (247.9 ps of 536.6 ps). Rerun on the 1.8 mA tail (``make
+stops``, 2026-12-26, finished 04:55): no runt, the last clk edge 0.50 to
+1.52 ns after en (the latest at slow, code 111, phase 4), and no pulse under
+47 % of the period, the shortest a release's first high pulse at fast, code
+000 (235.8 ps of 501.4 ps). The waveform of slow, code 111, phase 4 shows
+full clk pulses until clk stays low about 1.1 ns after the end of en's
+edge, and the tank at full swing until about 7 ns after en starts to fall.

@@ -148,7 +148,8 @@ faults that the benches hid.
        1.08 V, and the frequency fell by about 26 MHz per mA of tail current.
      - serious
      - Tail current lowered to 2.0 mA (mirror ratio 40, MT 600 um), which
-       keeps the tank current limited and MT saturated at 1.08 V.
+       keeps the tank current limited and MT saturated at 1.08 V; later to
+       1.8 mA (ratio 36, MT 540 um) for the stretch goal of 10 MHz/V.
      - pushing row at every corner, the crossings table in
        doc/design_notes.rst
    * - 12

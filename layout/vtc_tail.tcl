@@ -11,6 +11,7 @@ set strap_inner 0.3
 set strap_outer 1.15
 set riser 0.44
 set switch_w 8.0
+set mt_nf 27
 
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -66,7 +67,9 @@ proc mt_cell {name nf flip {dummy 0}} {
 
     rect m2 [expr {-$hw - $gap / 2.0}] $sy1 [expr {$hw + $gap / 2.0}] $sy2
     if {!$dummy} {
-        rect m2 [expr {[strip_x $nf 1] - 0.13}] $dy1 [expr {[strip_x $nf [expr {$nf - 1}]] + 0.13}] $dy2
+        # Odd strips are drains; with an odd finger count the last strip is one
+        set last_drain [expr {$nf % 2 ? $nf : $nf - 1}]
+        rect m2 [expr {[strip_x $nf 1] - 0.13}] $dy1 [expr {[strip_x $nf $last_drain] + 0.13}] $dy2
     }
 
     for {set s 0} {$s <= $nf} {incr s} {
@@ -156,8 +159,8 @@ proc hline {layer y x1 x2 {w 0.3}} {
 
 # Cells
 
-mt_cell vtc_tail_mt_up 30 1
-mt_cell vtc_tail_mt_down 30 -1
+mt_cell vtc_tail_mt_up $mt_nf 1
+mt_cell vtc_tail_mt_down $mt_nf -1
 mt_cell vtc_tail_mt_dummy_up 2 1 1
 mt_cell vtc_tail_mt_dummy_down 2 -1 1
 switch_cell vtc_tail_msp sg13_lv_pmos $switch_w 0
@@ -171,10 +174,10 @@ mim_cell vtc_tail_ct 52 52 1
 load vtc_tail
 box values 0 0 0 0
 
-# MT: four rows of 30 fingers with a two-finger dummy at each end, mirrored
+# MT: four rows of 27 fingers with a two-finger dummy at each end, mirrored
 # about the centre line so that the drain straps face the middle
 
-set hu [half_width 30]
+set hu [half_width $mt_nf]
 set hd [half_width 2]
 set xd [expr {$hu + $gap + $hd}]
 set row_edge [expr {$xd + $hd}]
@@ -257,7 +260,10 @@ rect via4 [expr {$spine_vdd - 0.3}] [expr {-$spine_y}] [expr {$spine_vdd + 0.3}]
 # tail: Metal3 bars over the drain straps, then Metal4, Metal5 and
 # TopMetal1 sheets over the rows, and TopMetal1 on to C_T's top plate
 
-set bar_x 11.9
+# pg risers sit just outside the rows' last strips; the tail bars stop
+# 0.33 um short of them
+set pg_x [expr {[strip_x $mt_nf $mt_nf] - 0.75}]
+set bar_x [expr {$pg_x - 0.55}]
 foreach {yr flip} $rows {
     set dy [lsort -real [list [expr {$yr - $strap_inner * $flip}] [expr {$yr - $strap_outer * $flip}]]]
     foreach layer {m3 via2 via3} {
@@ -276,7 +282,6 @@ rect via5 [expr {-$bar_x + $inset}] [expr {-$sheet_y + $inset}] [expr {$bar_x - 
 # pg: a riser on each side over every gate strap, the left one on up to
 # R_F and C_F
 
-set pg_x [expr {[strip_x 30 30] - 0.75}]
 foreach side {-1 1} {
     set x [expr {$side * $pg_x}]
     set y2 [expr {$side < 0 ? $y_pg : 11.865}]

@@ -39,7 +39,7 @@ set foot_ring_x 15.175
 set foot_source -13.11
 set tail_bottom -36.0
 set tail_sheet 8.7
-set tail_strap 11.9
+set tail_strap 10.58
 set tail_pbias -10.5
 set tail_settle -1.5
 set tail_left -105.5

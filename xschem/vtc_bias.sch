@@ -23,7 +23,7 @@ C {lab_pin.sym} 500 -300 0 0 {name=l4 lab=pbias}
 C {lab_pin.sym} 540 -270 0 1 {name=l5 lab=pbias}
 C {lab_pin.sym} 540 -300 0 1 {name=l6 lab=vdd}
 T {MD: 3 x 5u at 0.5u, the same fingers as MT in vtc_tail,
-so the tail mirror ratio is exactly 40.} 570 -255 0 0 0.2 0.2 {}
+so the tail mirror ratio is exactly 36.} 570 -255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 -300 0 0 {name=MPN l=0.5u w=7.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 -330 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 920 -300 0 0 {name=l8 lab=pbias}

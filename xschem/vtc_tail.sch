@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Tail current source with gate noise filter and tail capacitor} 0 -460 0 0 0.4 0.4 {}
-T {MT: 120 x 5u at 0.5u, 40 fingers per finger of the bias diode MD, so the mirror ratio is exactly 40 (2.0 mA).
-At 2.0 mA the tank stays current limited and the tail sits low enough that MT keeps its V_SD in saturation at 1.08 V.} 0 -420 0 0 0.2 0.2 {}
+T {MT: 108 x 5u at 0.5u, 36 fingers per finger of the bias diode MD, so the mirror ratio is exactly 36 (1.8 mA).
+At 1.8 mA the tank stays current limited and MT keeps enough V_SD at 1.08 V that pushing stays under 10 MHz/V at the crossings.} 0 -420 0 0 0.2 0.2 {}
 T {R_F: rppd 0.5u x 50u, about 26 kohm. C_F: cap_cmim 80u x 80u, about 9.6 pF, to vdd so that V_SG of MT
 holds when vdd moves. The corner sits near 0.5 MHz, so bias settles within 2 us at power-up, and the large C_F
 keeps the step of MT's gate charge at start-up small enough for the band window to settle.} 0 -370 0 0 0.2 0.2 {}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 100 -170 0 1 {name=l2 lab=pg}
 C {sg13g2_pr/cap_cmim.sym} 250 -200 0 0 {name=CF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -230 0 1 {name=l3 lab=pg}
 C {lab_pin.sym} 250 -170 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MT l=0.5u w=600u ng=120 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MT l=0.5u w=540u ng=108 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -100 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 420 -70 0 1 {name=l7 lab=tail}
