@@ -42,10 +42,29 @@ ikick xdut.outn xdut.outp pulse(0 {kick_q/100p} 10p 10p 10p 80p 1)
 .ic v(xdut.xbuf.vcm_p)={ic_vcm_p} v(xdut.xbuf.vcm_n)={ic_vcm_n}
 .endif
 
+* the bank's switch nodes at their running levels once the seed runs have
+* read them: an on unit's nodes rectify down to about 50 mV and an off
+* unit's sit near vb, each through 25 kohm, and at slow, -20 C, with the
+* 1.8 mA tail they took 30 ns or more to get there from the operating point,
+* which moved the amplitude by 0.2 to 0.4 % over a window
+.param seed_bank=0
+.param ic_a1=0 ic_b1=0 ic_a2=0 ic_b2=0 ic_a3=0 ic_b3=0 ic_a4=0 ic_b4=0
+.param ic_a5=0 ic_b5=0 ic_a6=0 ic_b6=0 ic_a7=0 ic_b7=0
+.if (seed_bank == 1)
+.ic v(xdut.xtank.xbank_a1)={ic_a1} v(xdut.xtank.xbank_b1)={ic_b1}
+.ic v(xdut.xtank.xbank_a2)={ic_a2} v(xdut.xtank.xbank_b2)={ic_b2}
+.ic v(xdut.xtank.xbank_a3)={ic_a3} v(xdut.xtank.xbank_b3)={ic_b3}
+.ic v(xdut.xtank.xbank_a4)={ic_a4} v(xdut.xtank.xbank_b4)={ic_b4}
+.ic v(xdut.xtank.xbank_a5)={ic_a5} v(xdut.xtank.xbank_b5)={ic_b5}
+.ic v(xdut.xtank.xbank_a6)={ic_a6} v(xdut.xtank.xbank_b6)={ic_b6}
+.ic v(xdut.xtank.xbank_a7)={ic_a7} v(xdut.xtank.xbank_b7)={ic_b7}
+.endif
+
 .control
 set filetype=binary
 save v(xdut.outp) v(xdut.outn) v(xdut.xtank.xtail_pg) v(xdut.pbias)
 + v(xdut.xbuf.duty_p) v(xdut.xbuf.duty_n) v(xdut.xbuf.vcm_p) v(xdut.xbuf.vcm_n)
++ v(xdut.xtank.xbank_a1) v(xdut.xtank.xbank_b1) v(xdut.xtank.xbank_a2) v(xdut.xtank.xbank_b2) v(xdut.xtank.xbank_a3) v(xdut.xtank.xbank_b3) v(xdut.xtank.xbank_a4) v(xdut.xtank.xbank_b4) v(xdut.xtank.xbank_a5) v(xdut.xtank.xbank_b5) v(xdut.xtank.xbank_a6) v(xdut.xtank.xbank_b6) v(xdut.xtank.xbank_a7) v(xdut.xtank.xbank_b7)
 
 * MT's gate at pbias, its static value, from the first point of a short run
 * under the other seeds, since the plain operating point leaves the duty loop
@@ -70,7 +89,13 @@ reset
 tran 6p 56n 0 6p
 let tank = v(xdut.outp)-v(xdut.outn)
 let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
+foreach node a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7
+  unlet level
+  meas tran level avg v(xdut.xtank.xbank_{$node}) from=48n to=56n > /dev/null
+  set off_{$node} = $&level
+end
 meas tran running_cm avg tank_cm from=48n to=56n > /dev/null
+set cm_0 = $&running_cm
 meas tran kick_high max tank from=0.05n to=0.75n > /dev/null
 meas tran kick_low min tank from=0.05n to=0.75n > /dev/null
 meas tran run_high max tank from=55.2n to=56n > /dev/null
@@ -91,17 +116,29 @@ alterparam hold_vcm = 1
 alterparam ic_cm = $&running_cm
 destroy all
 
-* the kick that lands code 111 on its running amplitude
+* the kick that lands code 111 on its running amplitude, from a 48 ns run
+* that also gives the on units' switch nodes
 alterparam c0 = 1
 alterparam c1 = 1
 alterparam c2 = 1
 reset
-tran $&tstep 8n 0 $&tstep
+tran $&tstep 48n 0 $&tstep
 let tank = v(xdut.outp)-v(xdut.outn)
+foreach node a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a6 b6 a7 b7
+  unlet level
+  meas tran level avg v(xdut.xtank.xbank_{$node}) from=40n to=48n > /dev/null
+  set on_{$node} = $&level
+end
+* code 111's own running common mode, some 40 mV above code 000's at slow:
+* a run started at code 000's stepped it within 0.1 ns, and the step moved
+* the switch nodes through the unit capacitors
+let tank_cm = (v(xdut.outp)+v(xdut.outn))/2
+meas tran running_cm avg tank_cm from=40n to=48n > /dev/null
+set cm_1 = $&running_cm
 meas tran kick_high max tank from=0.05n to=0.75n > /dev/null
 meas tran kick_low min tank from=0.05n to=0.75n > /dev/null
-meas tran run_high max tank from=7.2n to=8n > /dev/null
-meas tran run_low min tank from=7.2n to=8n > /dev/null
+meas tran run_high max tank from=47.2n to=48n > /dev/null
+meas tran run_low min tank from=47.2n to=48n > /dev/null
 let kick = 2p * (run_high - run_low) / (kick_high - kick_low)
 set kick_1 = $&kick
 destroy all
@@ -143,10 +180,44 @@ foreach millivolts 1080 1140 1200 1260 1320
     alterparam c1 = $code
     alterparam c2 = $code
     if $code eq 0
+      alterparam ic_a1 = $off_a1
+      alterparam ic_b1 = $off_b1
+      alterparam ic_a2 = $off_a2
+      alterparam ic_b2 = $off_b2
+      alterparam ic_a3 = $off_a3
+      alterparam ic_b3 = $off_b3
+      alterparam ic_a4 = $off_a4
+      alterparam ic_b4 = $off_b4
+      alterparam ic_a5 = $off_a5
+      alterparam ic_b5 = $off_b5
+      alterparam ic_a6 = $off_a6
+      alterparam ic_b6 = $off_b6
+      alterparam ic_a7 = $off_a7
+      alterparam ic_b7 = $off_b7
+    else
+      alterparam ic_a1 = $on_a1
+      alterparam ic_b1 = $on_b1
+      alterparam ic_a2 = $on_a2
+      alterparam ic_b2 = $on_b2
+      alterparam ic_a3 = $on_a3
+      alterparam ic_b3 = $on_b3
+      alterparam ic_a4 = $on_a4
+      alterparam ic_b4 = $on_b4
+      alterparam ic_a5 = $on_a5
+      alterparam ic_b5 = $on_b5
+      alterparam ic_a6 = $on_a6
+      alterparam ic_b6 = $on_b6
+      alterparam ic_a7 = $on_a7
+      alterparam ic_b7 = $on_b7
+    end
+    alterparam seed_bank = 1
+    if $code eq 0
+      alterparam ic_cm = $cm_0
       alterparam kick_q = $kick_0
       set step_from = 5n
       set step_end = 8n
     else
+      alterparam ic_cm = $cm_1
       alterparam kick_q = $kick_1
       set step_from = 9n
       set step_end = 12n

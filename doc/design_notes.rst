@@ -355,6 +355,39 @@ redrawn tail and core passed (``signoff run signoff/veltankclock_core.toml
 --only drc,lvs,pex``), and the crossings table below is the rerun on the
 redrawn core, where pushing reads at most 7.22 MHz/V.
 
+Band and pushing decks at slow on the 1.8 mA tail
+-------------------------------------------------
+
+The first clean-clone run of the 1.8 mA tail (7f9bb35, 2026-12-26) failed the
+band and pushing posts' settled check at slow (ss, 1.08 V, -20 C): the
+tank's amplitude moved by 0.223 % (band, code 111) and 0.267 % (pushing,
+code 111 at 1.08 V) over the window, against 0.2 %. The scratch runs of the
+attempt had run band only at slow, 110 C, where it passed, and the 2.0 mA
+tail had passed the same check in the clean-clone run of 23edfc6. Reading
+the waveforms of the band deck at codes 111 and 110 (40 ns runs, scratch
+copies of the deck) showed the cause. Each run started at code 000's running
+common mode, about 0.40 V, while code 111 runs at 0.441 V (the common mode
+falls as the amplitude grows); the common mode stepped within 0.1 ns of the
+start, the step coupled through the unit capacitors onto the switch nodes,
+and an on unit's nodes, seeded at 53 mV, rose to about 90 mV and came back
+through their 25 kohm feed over some 40 ns, which moved the tank's loss and
+so its amplitude through the window.
+
+Two changes to the decks did not help: a 12 ns code-111 seed run (0.206 %
+at code 110), and a kick rescaled by the amplitude at the end of each step
+run (0.379 % in pushing). The decks now read, from their seed runs at codes
+000 and 111 (48 ns each), the running common mode and every switch node's
+running level, and seed each run with them (in band the common mode is
+interpolated over the code like the kick, and each unit's nodes take the on
+or off level of its bit). With those seeds the band deck's kick, still sized
+from the seed run's eighth nanosecond, left code 000's period 22.3 ppm apart
+over the window against 20 ppm, and sized from the seed run's last 0.8 ns it
+landed code 111 12 % high, because the seeded tank takes a kick differently;
+so a 1 ns run at each end of the band under the seeds now scales the kick
+onto the seed run's final amplitude. ``signoff sim signoff/veltankclock.toml
+band --corner slow`` and ``pushing --corner slow`` then passed (2026-12-26,
+build/fix_band and build/fix_push).
+
 Settling pulse on the tail filter
 ---------------------------------
 
