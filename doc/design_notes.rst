@@ -353,7 +353,7 @@ with the same two-finger dummies; a row of odd length ends in a drain strip,
 and the layout script carries the drain strap to it. DRC and LVS of the
 redrawn tail and core passed (``signoff run signoff/veltankclock_core.toml
 --only drc,lvs,pex``), and the crossings table below is the rerun on the
-redrawn core, where pushing reads at most 7.22 MHz/V.
+redrawn core, where pushing reads at most 7.32 MHz/V.
 
 Band and pushing decks at slow on the 1.8 mA tail
 -------------------------------------------------
@@ -376,17 +376,21 @@ so its amplitude through the window.
 Two changes to the decks did not help: a 12 ns code-111 seed run (0.206 %
 at code 110), and a kick rescaled by the amplitude at the end of each step
 run (0.379 % in pushing). The decks now read, from their seed runs at codes
-000 and 111 (48 ns each), the running common mode and every switch node's
-running level, and seed each run with them (in band the common mode is
-interpolated over the code like the kick, and each unit's nodes take the on
-or off level of its bit). With those seeds the band deck's kick, still sized
+000 and 111 (band 48 ns each, pushing 56 ns at code 000 and 48 ns at code
+111), the running common mode and every switch node's running level, and
+seed each run with them (in band the common mode is interpolated over the
+code like the kick, and each unit's nodes take the on or off level of its
+bit). Pushing sizes code 111's kick from the last 0.8 ns of its seed run
+and needs nothing more. With those seeds the band deck's kick, still sized
 from the seed run's eighth nanosecond, left code 000's period 22.3 ppm apart
 over the window against 20 ppm, and sized from the seed run's last 0.8 ns it
 landed code 111 12 % high, because the seeded tank takes a kick differently;
 so a 1 ns run at each end of the band under the seeds now scales the kick
 onto the seed run's final amplitude. ``signoff sim signoff/veltankclock.toml
 band --corner slow`` and ``pushing --corner slow`` then passed (2026-12-26,
-build/fix_band and build/fix_push).
+build/fix_band and build/fix_push), and so did the clean-clone run of
+8e827a2 at every corner. The longer seed runs cost band 25.5 CPU minutes in
+that run against 18.4 in the run of 23edfc6, and pushing 30.2 against 26.2.
 
 Settling pulse on the tail filter
 ---------------------------------
@@ -581,31 +585,36 @@ ff_low (ff, 1.08 V, 110 C), ss_pbcs (ss, 1.08 V, -20 C, res, cap and hbt at
 bcs), ff_pwcs (ff, 1.32 V, 110 C, at wcs), tt_pbcs and tt_pwcs. The table is
 from ``make crossings`` of 2026-12-26 (build/crossings, started 04:30,
 finished 04:43), on the circuit with the 1.8 mA tail, at the benches'
-sign-off steps (startup at 12 ps). Pushing is the worst interval; the
-pushing deck sets the supply itself, so ff_low is the fast corner's process
-and temperature with bcs passives. Start-up figures are code 111 / code 000.
+sign-off steps (startup at 12 ps), except the pushing column, which comes
+from the pushing bench alone rerun with its common-mode and switch-node
+seeds (``signoff sim signoff/crossings.toml pushing --corner
+ff_low,ss_pbcs,ff_pwcs,tt_pbcs,tt_pwcs``, build/crossings_push, finished
+06:30); the earlier seeds read 6.96, 6.81, 3.79, 7.22 and 3.35 MHz/V in
+the same order. Pushing is the worst interval; the pushing deck sets the
+supply itself, so ff_low is the fast corner's process and temperature with
+bcs passives. Start-up figures are code 111 / code 000.
 
 ========== ========== ============= ============= ============= ============= ======== =========
 crossing   pushing    t90 (ns)      error (ppm)   switch_min    settle (ns)   dutyloop z_max
            (MHz/V)                                (V)                         (%)      (ohm)
 ========== ========== ============= ============= ============= ============= ======== =========
-ff_low     6.96       10.44 / 6.82  19.9 / 56.5   .0585 / .0629 52.8 / 52.2   4.43     0.837
-ss_pbcs    6.81       32.46 / 16.38 1.9 / 28.4    .0396 / .0411 48.6 / 45.7   9.62     0.864
-ff_pwcs    3.79       7.17 / 7.80   11.1 / 53.5   .0759 / .0880 63.6 / 59.2   4.90     0.817
-tt_pbcs    7.22       12.84 / 6.14  9.0 / 57.1    .0560 / .0579 48.0 / 46.2   6.36     0.845
-tt_pwcs    3.35       17.28 / 7.51  2.3 / 32.4    .0562 / .0645 62.1 / 57.3   4.13     0.832
+ff_low     7.10       10.44 / 6.82  19.9 / 56.5   .0585 / .0629 52.8 / 52.2   4.43     0.837
+ss_pbcs    6.89       32.46 / 16.38 1.9 / 28.4    .0396 / .0411 48.6 / 45.7   9.62     0.864
+ff_pwcs    3.92       7.17 / 7.80   11.1 / 53.5   .0759 / .0880 63.6 / 59.2   4.90     0.817
+tt_pbcs    7.32       12.84 / 6.14  9.0 / 57.1    .0560 / .0579 48.0 / 46.2   6.36     0.845
+tt_pwcs    3.43       17.28 / 7.51  2.3 / 32.4    .0562 / .0645 62.1 / 57.3   4.13     0.832
 ========== ========== ============= ============= ============= ============= ======== =========
 
 Every start-up run read no early edge and no runt, and the envelope varied by
 at most 0.32 %. Every row holds at every crossing; the settling of the switch
 nodes, at most 63.6 ns at ff_pwcs against 100 ns, is the closest. The run
 before, on the 2.0 mA tail (finished 03:10), read pushing of 9.47, 11.40,
-5.47, 11.00 and 5.48 MHz/V in the same order, the last two rows missing the
-stretch goal; the note on the stretch goal above gives the change. Before vb
+5.47, 11.00 and 5.48 MHz/V in the same order, ss_pbcs and tt_pbcs missing
+the stretch goal; the note on the stretch goal above gives the change. Before vb
 carried 150 uA, the startup deck at ff_pwcs, code 111, ended before the
 switch nodes had settled (the note on switch nodes after a code step below).
 The pushing runs all passed the deck's settled check and the landing of pg
-within 0.25 mV.
+within 0.25 mV (at most 0.12 mV off in the rerun).
 
 Clock release and the duty loop
 -------------------------------

@@ -26,8 +26,8 @@ last pulses come from a tank at full swing.
 ## Results
 
 Figures from build/signoff/veltankclock/spec/table.md of the clean-clone CI
-run of commit f241c10 on 2026-12-26 (`.ci/run` with an empty HOME, started
-00:13), which ended SIGNOFF OPEN for the whole circuit. Every row runs at tt
+run of commit 8e827a2 on 2026-12-26 (`.ci/run` with an empty HOME, started
+06:03), which ended SIGNOFF OPEN for the whole circuit. Every row runs at tt
 (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, res and cap at wcs, the swing row
 also at 110 C) and fast (ff, 1.32 V, 110 C, at bcs), except the nominal
 frequency and the power, which the specification sets at tt, and the mismatch
@@ -42,31 +42,31 @@ edges overshoot the rails.
 
 | Row | Limit | Worst | Unit | Where | Margin | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Frequency step between adjacent codes, falling as the code rises | at least 0, at most 60 | 48.261 | MHz | slow | 20 % | extracted core | met on the schematic |
-| Highest frequency of the eight codes | at least 1850 | 1867.4 | MHz | slow | 1 % | extracted core | met on the schematic |
-| Lowest frequency of the eight codes | at most 1750 | 1723.8 | MHz | fast | 1 % | extracted core | met on the schematic |
-| Largest supply pushing between neighbouring supply points from 1.08 to 1.32 V | at most 25 | 9.496 | MHz/V | fast | 62 % | extracted core | met on the schematic |
-| Supply pushing, stretch goal | at most 10 | 9.496 | MHz/V | fast | 5 % | extracted core | met on the schematic (stretch) |
-| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, from the tank's differential zero crossings | at most -50 | -64.07 | dBc | fast | 28 % | extracted core | met on the schematic |
-| Tank swing, differential peak, slow process at 1.08 V | at least 0.35 | 0.5049 | V | slow temp=110 | 44 % | extracted core | met on the schematic |
-| Time from a 1 ns enable edge to 90% of the final amplitude | at most 300 | 47.32 | ns | slow | 84 % | extracted core | met on the schematic |
-| Clock duty cycle at every code | at least 45, at most 55 | 47.41 | % | tt | 5 % | extracted core | met on the schematic |
-| Clock duty cycle of the buffer driven by tank-like swing, 20 mismatch seeds | at least 45, at most 55 | 48.445 | % | tt sample 11 | 8 % | buffer schematic | met on the schematic |
-| Supply power at every code | at most 7.2 | 4.284 | mW | tt | 40 % | extracted core | met on the schematic |
+| Frequency step between adjacent codes, falling as the code rises | at least 0, at most 60 | 48.674 | MHz | slow | 19 % | extracted core | met on the schematic |
+| Highest frequency of the eight codes | at least 1850 | 1868.4 | MHz | slow | 1 % | extracted core | met on the schematic |
+| Lowest frequency of the eight codes | at most 1750 | 1725.9 | MHz | fast | 1 % | extracted core | met on the schematic |
+| Largest supply pushing between neighbouring supply points from 1.08 to 1.32 V | at most 25 | 7.095 | MHz/V | fast | 72 % | extracted core | met on the schematic |
+| Supply pushing, stretch goal | at most 10 | 7.095 | MHz/V | fast | 29 % | extracted core | met on the schematic (stretch) |
+| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, from the tank's differential zero crossings | at most -50 | -63.2 | dBc | fast | 26 % | extracted core | met on the schematic |
+| Tank swing, differential peak, slow process at 1.08 V | at least 0.35 | 0.4507 | V | slow temp=110 | 29 % | extracted core | met on the schematic |
+| Time from a 1 ns enable edge to 90% of the final amplitude | at most 300 | 55.06 | ns | slow | 82 % | extracted core | met on the schematic |
+| Clock duty cycle at every code | at least 45, at most 55 | 47.475 | % | tt | 6 % | extracted core | met on the schematic |
+| Clock duty cycle of the buffer driven by tank-like swing, 20 mismatch seeds | at least 45, at most 55 | 48.448 | % | tt sample 11 | 8 % | buffer schematic | met on the schematic |
+| Supply power at every code | at most 7.2 | 4.16 | mW | tt | 42 % | extracted core | met on the schematic |
 | Phase noise at 1 MHz offset, an estimate from .noise | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Clock frequency at the nominal code 011, typical corner | at least 1750, at most 1850 | 1797.2 | MHz | tt | 3 % | extracted core | met on the schematic |
-| Smallest clock swing over all cycles as a share of the supply, at every code | at least 90 | 106.15 | % | fast | 18 % | extracted core | met on the schematic |
-| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run | at most 2 | 0.185 | % | slow | 91 % | extracted core | met on the schematic |
-| Overshoot of the buffer's duty-cycle loop after a step disturbance, as a share of the step | at most 20 | 6.64 | % | slow | 67 % | buffer schematic | met on the schematic |
+| Clock frequency at the nominal code 011, typical corner | at least 1750, at most 1850 | 1798.7 | MHz | tt | 3 % | extracted core | met on the schematic |
+| Smallest clock swing over all cycles as a share of the supply, at every code | at least 90 | 106.13 | % | fast | 18 % | extracted core | met on the schematic |
+| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run | at most 2 | 0.186 | % | fast | 91 % | extracted core | met on the schematic |
+| Overshoot of the buffer's duty-cycle loop after a step disturbance, as a share of the step | at most 20 | 6.59 | % | slow | 67 % | buffer schematic | met on the schematic |
 | Model frequency against the transistors at every code | at most 1 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Controller outputs that are unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed controller at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed controller | at most 0 |  |  |  |  |  | not measured |
-| Mean source-drain voltage of the tail transistor while oscillating, slow corner | at least 150 | 186.3 | mV | slow | 24 % | extracted core | met on the schematic |
-| Frequency 300 ns after a 1 ns enable edge against its settled value, code 111 | at most 200 | 39.6 | ppm | fast | 80 % | extracted core | met on the schematic |
-| Frequency 300 ns after a 1 ns enable edge against its settled value, code 000 | at most 200 | 94.5 | ppm | fast code=0 | 53 % | extracted core | met on the schematic |
+| Mean source-drain voltage of the tail transistor while oscillating, slow corner | at least 150 | 169.1 | mV | slow | 13 % | extracted core | met on the schematic |
+| Frequency 300 ns after a 1 ns enable edge against its settled value, code 111 | at most 200 | 29.8 | ppm | fast | 85 % | extracted core | met on the schematic |
+| Frequency 300 ns after a 1 ns enable edge against its settled value, code 000 | at most 200 | 81.7 | ppm | fast code=0 | 59 % | extracted core | met on the schematic |
 | clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
 | clk edges while the tank is below half its final amplitude after a 1 ns enable edge, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
 | clk pulses shorter than 40% of the settled period after a 1 ns enable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
@@ -75,24 +75,23 @@ edges overshoot the rails.
 | clk edges while the tank is below half its settled amplitude, with en high and ibias stepped from 0 to 50 uA, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
 | clk pulses shorter than 40% of the settled period, with en high and ibias stepped from 0 to 50 uA and then a disable edge, code 111 | at most 0 | 0 |  | tt | 0 | extracted core | met on the schematic |
 | clk pulses shorter than 40% of the settled period, with en high and ibias stepped from 0 to 50 uA and then a disable edge, code 000 | at most 0 | 0 |  | tt code=0 | 0 | extracted core | met on the schematic |
-| Lowest switch-node voltage of the bank after an enable edge at code 111 and after the step to code 000 | at least 0 | 0.0399 | V | slow | 0.0399 V | extracted core | met on the schematic |
-| Lowest switch-node voltage of the bank after an enable edge at code 000 and after the step to code 111 | at least 0 | 0.0451 | V | slow code=0 | 0.0451 V | extracted core | met on the schematic |
-| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 111 and after the step to code 000 | at most 100 | 56.9 | ns | fast | 43 % | extracted core | met on the schematic |
-| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 000 and after the step to code 111 | at most 100 | 55.4 | ns | slow code=0 | 45 % | extracted core | met on the schematic |
-| Time from a 1 ns enable edge to 90% of the final amplitude at code 000, 5 mismatch seeds | at most 300 | 4.39 | ns | tt sample 1 | 99 % | extracted core | met on the schematic |
-| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run at code 000, 5 mismatch seeds | at most 2 | 0.966 | % | tt sample 2 | 52 % | extracted core | met on the schematic |
-| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, 5 mismatch seeds | at most -50 | -67.65 | dBc | tt sample 3 | 35 % | extracted core | met on the schematic |
-| Ripple amplitude at the supply pin while running, recorded at every corner | no limit | 1.172 | mV | tt |  | extracted core | measured on the schematic (stretch) |
+| Lowest switch-node voltage of the bank after an enable edge at code 111 and after the step to code 000 | at least 0 | 0.0414 | V | slow | 0.0414 V | extracted core | met on the schematic |
+| Lowest switch-node voltage of the bank after an enable edge at code 000 and after the step to code 111 | at least 0 | 0.0469 | V | slow code=0 | 0.0469 V | extracted core | met on the schematic |
+| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 111 and after the step to code 000 | at most 100 | 60.6 | ns | slow | 39 % | extracted core | met on the schematic |
+| Time for every switch node of the bank to come back within 50 mV of its running level after an enable edge at code 000 and after the step to code 111 | at most 100 | 58.9 | ns | slow code=0 | 41 % | extracted core | met on the schematic |
+| Time from a 1 ns enable edge to 90% of the final amplitude at code 000, 5 mismatch seeds | at most 300 | 5.02 | ns | tt sample 2 | 98 % | extracted core | met on the schematic |
+| Peak-to-peak variation of the tank amplitude over the last 100 ns of the start-up run at code 000, 5 mismatch seeds | at most 2 | 0.943 | % | tt sample 2 | 53 % | extracted core | met on the schematic |
+| Phase-modulation spur from 10 mV at 100 MHz on the supply pin, 5 mismatch seeds | at most -50 | -70.24 | dBc | tt sample 5 | 40 % | extracted core | met on the schematic |
+| Ripple amplitude at the supply pin while running, recorded at every corner | no limit | 1.157 | mV | tt |  | extracted core | measured on the schematic (stretch) |
 
 Rows left open, each in signoff/pending with its reason: the model,
-controller and flow rows, which are not built yet, and the stretch goals.
-Pushing meets the stretch goal of 10 MHz/V at tt, slow and fast, but reads
-11.40 and 11.00 MHz/V at ss and at tt with res and cap at bcs (the crossings
-in doc/design_notes.rst). The 22.5 MHz/V read at fast before came from the
-pushing deck's seed of MT's gate, which left pg about 1 mV off pbias in
-opposite directions at 1.08 and 1.14 V, not from the buffer; the deck now
-seeds pg so that it lands on pbias, and its post checks the landing in every
-window.
+controller and flow rows, which are not built yet, and the phase-noise
+stretch goal, whose bench is not written. Pushing meets the stretch goal of
+10 MHz/V at tt, slow and fast, and at the crossings of doc/design_notes.rst,
+since the tail runs at 1.8 mA. The closest binding margins are the band's
+top and bottom frequencies (1 % each), the duty cycle (6 %) and the tail's
+V_SD at slow (13 %, 169.1 mV against 150 mV; the lower tail current raised
+the tank's common mode there).
 
 The drawn core's own configuration, signoff/veltankclock_core.toml, ended
 SIGNOFF PASS in the same run: DRC, LVS and extraction of the four drawn
@@ -100,7 +99,7 @@ cells, the planted layout fault caught, and core_startup met at every corner.
 
 | Row (veltankclock_core) | Limit | tt | slow | fast | Netlist |
 |---|---|---|---|---|---|
-| core_startup, t90 at codes 000 and 111 | at most 300 ns | 6.16, 13.44 ns | 18.32, 47.24 ns | 5.87, 5.19 ns | extracted core |
+| core_startup, t90 at codes 000 and 111 | at most 300 ns | 6.74, 13.50 ns | 19.48, 51.71 ns | 6.69, 6.11 ns | extracted core |
 
 ## Commands
 
@@ -168,21 +167,22 @@ a time on the 8-core machine, one ngspice thread each.
 
 | Bench | One run | Runs | Time per run | CPU in all |
 |---|---|---|---|---|
-| band | eight codes of 20 ns after two 8 ns seed runs, 6 ps step | 5 | 6.7 to 8.7 min | 37.8 min |
-| pushing | a 56 ns seed run at 6 ps, then at five supplies a step run and a 20 ns run for each of codes 000 and 111, 4 ps step | 3 | 17.1 to 18.5 min | 53.4 min |
-| spur | code 000, 50 ns after two 8 ns seed runs, 6 ps step | 8 | 1.9 to 3.1 min | 19.1 min |
-| startup | one code: enable edge, code step at 310 ns, 410 ns, and a seeded 48 ns run, 12 ps step | 6 | 6.7 to 7.8 min | 43.1 min |
-| startup_mc | code 000, 190 ns, 15 ps step | 5 | 2.4 to 3.0 min | 12.9 min |
-| powerup | one code, ibias step, en dropped 45 ns after clk's first edge, 15 ps step | 6 | 2.1 to 3.4 min | 14.9 min |
-| dutyloop | the buffer alone, 160 ns, 6 ps step | 3 | 1.9 to 2.2 min | 6.2 min |
-| buffer_mc | the buffer alone, one mismatch seed, 60 ns, 12 ps step | 20 | 0.4 to 0.7 min | 10.6 min |
+| band | two 48 ns seed runs and two 1 ns kick runs, then eight codes of 20 ns, 6 ps step | 5 | 4.3 to 6.2 min | 25.5 min |
+| pushing | a 56 ns and a 48 ns seed run at 6 ps, then at five supplies a step run and a 20 ns run for each of codes 000 and 111, 4 ps step | 3 | 10.0 to 10.1 min | 30.2 min |
+| spur | code 000, 50 ns after two 8 ns seed runs, 6 ps step | 8 | 1.3 to 1.6 min | 10.9 min |
+| startup | one code: enable edge, code step at 310 ns, 410 ns, and a seeded 48 ns run, 12 ps step | 6 | 3.8 to 4.0 min | 23.3 min |
+| startup_mc | code 000, 190 ns, 15 ps step | 5 | 1.3 to 1.5 min | 6.7 min |
+| powerup | one code, ibias step, en dropped 45 ns after clk's first edge, 15 ps step | 6 | 0.9 to 2.0 min | 8.1 min |
+| dutyloop | the buffer alone, 160 ns, 6 ps step | 3 | 1.3 to 1.4 min | 4.2 min |
+| buffer_mc | the buffer alone, one mismatch seed, 60 ns, 12 ps step | 20 | 0.3 min | 5.9 min |
 
 ## CI time
 
-That CI run took 27 min from a clean clone, within the 30 min the project
-allows: the whole circuit's sign-off ran its benches in 1540 s (about 198
-CPU minutes) and its planted fault in 84 s, and the drawn core's sign-off,
-the rule check and the tests ran beside it. The run before it, of 85c98b2,
-took 24 min with band at an 8 ps step, which failed its settled check at tt
-and fast (doc/design_notes.rst, sign-off CPU). Pushing, at 17 to 18.5 min a
-corner, is the longest single run and starts first.
+That CI run took 16 min from a clean clone (120 CPU minutes), within the
+30 min the project allows: the whole circuit's sign-off ran its benches in
+899 s (about 115 CPU minutes) and its planted fault in 53 s, and the drawn
+core's sign-off, the rule check and the tests ran beside it. Pushing, at
+10 min a corner, is the longest single run and starts first. The same
+benches ran about twice as long on this machine before its restart on
+2026-12-26: the run of f241c10 then took 27 min, with pushing at 17 to
+18.5 min a corner, and the run of 23edfc6 after the restart took 14 min.
