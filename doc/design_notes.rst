@@ -565,16 +565,16 @@ ten times more than code 111 at every corner (on the extracted core at tt,
 Parallel fingers in the extracted netlists
 ------------------------------------------
 
-Magic extracts a transistor drawn as n fingers as n devices. Where two
-fingers share a diffusion it gives the shared area to one of them and writes
-as = 0 or ad = 0 on the other, and the kit's model card reads a zero area as
-"not given" and fills that finger's junctions from its width. The per-finger
-netlist so carries more junction capacitance than the layout has, and read
-the frequency 2.1 % lower than the same layout with each device's fingers
-merged back into one device with ng = n and the extracted areas summed
-(tools/merge_fingers.tcl, its tests in tests/merge.test). The drawn cells
-are simulated from the merged netlists in build/merged/ (``make merged``),
-with every wire capacitance of the extraction kept.
+Magic extracts a transistor drawn as n fingers as n devices.
+tools/merge_fingers.tcl (its tests in tests/merge.test) merges each device's
+fingers back into one device with ng = n and the extracted areas summed, the
+kit's own way of writing a multi-finger device, and the drawn cells are
+simulated from the merged netlists in build/merged/ (``make merged``), with
+every wire capacitance of the extraction kept. The choice moves the
+frequency: the kit's MOS cards scale the outer-fringe capacitance (cfrw) by
+1/ng, so the merged netlist carries less gate capacitance than the same
+fingers netlisted one by one and reads the frequency higher (README,
+results).
 
 Crossings
 ---------
@@ -625,18 +625,22 @@ per-cycle duty that came down from 74 % to 55 % only 15 ns after the first
 edge, because the duty loop started from its disabled state, and with a still
 tank the loop relaxed clk near 55 MHz.
 
+After an enable edge, or when ibias arrives with the supply already up,
 vtc_buf now holds clk low until the tank carries the clock. A clock detector
 empties CS (14 fF) to vss every cycle and shares it with the activity node
 (CACT, about 1.5 pF), which MPU lifts with about 2 uA, so activity falls to a
 Schmitt trigger's threshold after about a hundred cycles at 1.6 to 2 GHz and
-never at the tens of MHz of a relaxing loop. The release then passes two
-flip-flops on the buffer's own clock and a last set-only latch that sets while
-inv2 is high, so pass rises while inv3 is low and the fourth stage, a NAND of
-inv3 and pass, starts with a whole pulse. When en falls, run follows it while
-inv3 is high and pass clears while inv3 is low, so the last pulse is whole
-too. The duty loop watches a quarter-size replica of the last two stages,
-which runs whether clk is held or not, so the loop has settled by the release,
-and MEQ joins its two averages while en is low.
+not at the tens of MHz of a relaxing loop. Activity starts high because MPE
+presets it while en is low and MKP holds it while ibias is absent; a supply
+that ramps with en high and ibias following it meets neither, so the release
+is not held then (README, clk). The release then passes two flip-flops on the
+buffer's own clock and a last set-only latch that sets while inv2 is high, so
+pass rises while inv3 is low and the fourth stage, a NAND of inv3 and pass,
+starts with a whole pulse. When en falls, run follows it while inv3 is high
+and pass clears while inv3 is low, so the last pulse is whole too. The duty
+loop watches a quarter-size replica of the last two stages, which runs
+whether clk is held or not, so the loop has settled by the release, and MEQ
+joins its two averages while en is low.
 
 The startup bench (codes 000 and 111, enable edge at 20 ns, the tank kicked
 with its thermal charge) and the powerup bench (en high, ibias stepped from 0
@@ -835,18 +839,19 @@ creep. The clk edges make the error control reject 5 to 14 % of the steps.
 Power-up
 --------
 
-At power-up with en already high the settling pulse never fired, so pg
-settled through R_F and C_F alone, the tank started about 300 ns (code 000)
-and 500 ns (code 111) after ibias at slow, and clk released on a tank at 45
-to 55 % of its enabled amplitude. vtc_bias now has a bias detector: node idle
-is high only while en is high and no bias current flows (MPH, 0.15/10 um from
-vdd, against MNK, a small copy of MNN on nbias), and MNH then keeps CD empty,
-so the pulse runs once the current appears. idle falls below 0.5 V at an
-ibias of 14 uA at tt, 17 uA at slow and 10 uA at fast (DC sweep of the bias
-cell), far above the pin's leakage. It draws 0.4 to 0.7 uA while enabled and
-nothing while disabled, and the pulse from an enable edge moved by 0.10 % at
-tt (189.74 against 189.93 ns in a whole-circuit enable run) and by at most
-0.28 % at slow and fast (bias and tail alone).
+Power-up here is ibias arriving with en high and the supply already up. There
+the settling pulse at first never fired, so pg settled through R_F and C_F
+alone, the tank started about 300 ns (code 000) and 500 ns (code 111) after
+ibias at slow, and clk released on a tank at 45 to 55 % of its enabled
+amplitude. vtc_bias now has a bias detector: node idle is high only while en
+is high and no bias current flows (MPH, 0.15/10 um from vdd, against MNK, a
+small copy of MNN on nbias), and MNH then keeps CD empty, so the pulse runs
+once the current appears. idle falls below 0.5 V at an ibias of 14 uA at tt,
+17 uA at slow and 10 uA at fast (DC sweep of the bias cell), far above the
+pin's leakage. It draws 0.4 to 0.7 uA while enabled and nothing while
+disabled, and the pulse from an enable edge moved by 0.10 % at tt (189.74
+against 189.93 ns in a whole-circuit enable run) and by at most 0.28 % at
+slow and fast (bias and tail alone).
 
 The powerup bench runs one code per run with en high from the start, ibias
 stepped at 1 ns, no seed, a fixed 10 ps step with trtol=40, and the disable

@@ -284,3 +284,9 @@ faults that the benches hid.
        falls; the buffer's en sense is a plain inverter.
      - powerup_runt_pulses at every corner; make stops, a disable edge at
        eight phases at both ends of the band at tt, slow and fast
+   * - 25
+     - With en high during a supply ramp, the release starts set and clk
+       gives short pulses before the tank runs.
+     - minor
+     - The README asks for en raised once the supply has settled.
+     - none; no bench ramps the supply

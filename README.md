@@ -33,7 +33,11 @@ also at 110 C) and fast (ff, 1.32 V, 110 C, at bcs), except the nominal
 frequency and the power, which the specification sets at tt, and the mismatch
 rows, which run fixed seeds at tt. "extracted core" means the bench simulated
 vtc_tank from its drawn, extracted and finger-merged netlist with the buffer,
-bias, decoupling and coil from their schematics; "buffer schematic" benches
+bias, decoupling and coil from their schematics. The band's top at the slow
+corner holds on this merged netlist and fails with each finger netlisted as
+its own device: code 000 then falls below 1850 MHz, because the kit's MOS
+cards scale the outer-fringe capacitance by 1/ng (doc/design_notes.rst,
+parallel fingers in the extracted netlists). "buffer schematic" benches
 drive the buffer alone. The sign-off prints "met on the schematic" for every
 row, because vtc_buf, vtc_bias, vtc_enable, vtc_decap and vtc_coil have no layout. Margin
 is the distance to the limit as a share of it (for a limit of 0, in the
@@ -145,7 +149,7 @@ holds the rows not yet met with their figures and the parts not yet built.
 | ibias | input | 50 uA reference current drawn out of the pin |
 | en | input | high runs the oscillator |
 | d0, d1, d2 | input | band code, the frequency falls as the code rises |
-| clk | output | CMOS clock into 50 fF, low while en is low or ibias is absent |
+| clk | output | CMOS clock into 50 fF, low while en is low or ibias is absent; after an enable edge, or ibias arriving, with the supply already up, it stays low until the tank runs. With en high while the supply ramps, clk can give short pulses before the tank runs, so raise en once the supply has settled |
 
 ## Layout of the project
 
